@@ -1,0 +1,33 @@
+Dunrail supply rejection testbench
+.include ../spice/dunrail.spice
+.param vdd=1.8
+
+* SOURCES
+* The operating point is checked before the AC run, because the bias has no supply ramp here.
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vin 0.5
+vref refsource 0 0.9
+rref refsource ref 10k
+ven ensource 0 {vdd}
+ren ensource en 1k
+vmode modesource 0 {vdd}
+rmode modesource mode 1k
+
+* LOAD
+iload vout 0 10m
+
+xdut vin 0 vout ref en mode dunrail
+
+.control
+op
+let vout_op = v(vout)
+print vout_op
+if (vout_op < 1.1) | (vout_op > 1.3)
+  echo "Error: the operating point does not regulate, so the AC run means nothing"
+end
+ac dec 20 1k 100meg
+let rejection = -db(v(vout)/v(supply))
+meas ac psrr_100k_db find rejection at=100k
+meas ac psrr_1m_db find rejection at=1meg
+.endc
+.end

@@ -1,0 +1,30 @@
+Dunrail system testbench
+.include ../spice/dunrail.spice
+.param vdd=1.8
+
+* SOURCES
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vin 0.5
+vref refsource 0 0.9
+rref refsource ref 10k
+ven ensource 0 pwl(0 0 20u 0 20.001u {vdd})
+ren ensource en 1k
+vmode modesource 0 pwl(0 0 140u 0 140.001u {vdd} 250u {vdd} 250.001u 0)
+rmode modesource mode 1k
+
+* LOAD
+* 10 uA, 1 mA in low-power mode, then fast mode at 1 mA, 10 mA and 0.1 mA, then low-power at 0.1 mA
+iload vout 0 pwl(0 0 20u 0 20.1u 10u 80u 10u 80.1u 1m 180u 1m 180.1u 10m 220u 10m 220.1u 0.1m)
+
+xdut vin 0 vout ref en mode dunrail
+
+.control
+save v(vout)
+tran 20n 290u
+set wr_singlescale
+set wr_vecnames
+wrdata vout.txt v(vout)
+echo "start_us band vout.txt 20e-6 80e-6 1.2 3" > figures.txt
+echo "vout_dev_pct worst vout.txt 1.2 70e-6 80e-6 130e-6 140e-6 170e-6 180e-6 210e-6 220e-6 240e-6 250e-6 280e-6 290e-6" >> figures.txt
+.endc
+.end

@@ -1,0 +1,11 @@
+* Dunrail core: bias and first stage, the block that is drawn
+
+.subckt dunrail_core VIN VSS REF FB X VOUT EN MODE IBLEED ENB FAST FASTB
+xbias VIN VSS EN MODE itail icg IBLEED ENB FAST FASTB dunrail_bias
+xota VIN VSS REF FB X a VOUT itail icg FAST FASTB dunrail_ota
+
+* ESTIMATED WIRE LOADS
+* Estimates until the core is drawn, then taken out for the extracted netlist.
+cwire_a a VSS 60f
+cwire_x X VSS 40f
+.ends

@@ -1,0 +1,90 @@
+port VIN inout
+port VSS inout
+port EN in
+port MODE in
+port ITAIL out
+port ICG out
+port IBLEED out
+port ENB out
+port FAST out
+port FASTB out
+
+# Ratioed devices are repeated nf=1 units. The kit bins its models on the total width, so fingers of
+# one wide device do not carry the same current as single units.
+proc units {name count model pins parameters note} {
+    for {set i 1} {$i <= $count} {incr i} {
+        device $name$i $model $pins $parameters $note
+    }
+}
+set nunit {W 4 L 2 nf 1}    ;# 0.5 uA at tt
+set punit {W 1 L 2 nf 1}    ;# 0.5 uA at tt, L 2 for output resistance
+
+proc inverter {name in out} {
+    device MP$name pfet_01v8_lvt [list D $out G $in S VIN B VIN] {W 2 L 1 nf 1} "L 1 cuts lvt leakage at ff, 85 C"
+    device MN$name nfet_01v8 [list D $out G $in S VSS B VSS] {W 1 L 0.15 nf 1} "sharp edge into a few gates"
+}
+
+section "enable and mode decoding"
+inverter ENB EN ENB
+inverter ENI ENB eni
+inverter MB MODE modeb
+inverter MI modeb modei
+
+section "beta multiplier"
+units MR1_ 2 nfet_01v8 {D ng G ng S VSS B VSS} $nunit "1 uA in two units, moderate inversion"
+units MR2_ 8 nfet_01v8 {D vp G ng S nr B VSS} $nunit "four times MR1"
+units MR3_ 2 pfet_01v8_lvt {D vp G vp S VIN B VIN} $punit "two 0.5 uA units"
+units MR4_ 2 pfet_01v8_lvt {D ng G vp S VIN B VIN} $punit "1:1 with MR3"
+set top nr
+for {set i 1} {$i <= 4} {incr i} {
+    set bottom [expr {$i < 4 ? "nr$i" : "VSS"}]
+    device RR$i res_high_po [list P $top M $bottom B VSS] {W 0.5 L 22} "four units set 1 uA at tt"
+    set top $bottom
+}
+
+section "start-up"
+device MS1 pfet_01v8_lvt {D kick1 G ENB S VIN B VIN} {W 0.42 L 1 nf 1} "pull-up off while disabled"
+device MS2 pfet_01v8_lvt {D kick2 G ng S kick1 B VIN} {W 0.42 L 20 nf 1} "weak pull-up, gated by ng to cut it once running"
+device MS3 pfet_01v8_lvt {D kick3 G ng S kick2 B VIN} {W 0.42 L 20 nf 1} "weak pull-up, second of three"
+device MS4 pfet_01v8_lvt {D kick G ng S kick3 B VIN} {W 0.42 L 20 nf 1} "weak pull-up, third of three"
+units MS5_ 2 nfet_01v8 {D kick G ng S VSS B VSS} $nunit "as MR1, holds kick low once running"
+device MS6 nfet_01v8 {D vp G kick S ng B VSS} {W 1 L 0.5 nf 1} "pulls vp toward ng from the zero state"
+device MS7 nfet_01v8 {D kick G ENB S VSS B VSS} {W 0.42 L 0.15 nf 1} "kick off while disabled"
+
+section "disable"
+device MD1 pfet_01v8_lvt {D vp G eni S VIN B VIN} {W 1 L 1 nf 1} "no reference current while disabled"
+device MD2 nfet_01v8 {D ng G ENB S VSS B VSS} {W 1 L 0.15 nf 1} "no reference current while disabled"
+device MD3 pfet_01v8_lvt {D vb G eni S VIN B VIN} {W 1 L 1 nf 1} "output gate line off while disabled"
+
+section "output gate line"
+units MG1_ 4 nfet_01v8 {D vb G ng S VSS B VSS} $nunit "2 uA, twice MR1"
+units MG2_ 4 pfet_01v8_lvt {D vb G vb S VIN B VIN} $punit "four 0.5 uA units"
+device MG3 pfet_01v8_lvt {D vf G FASTB S vb B VIN} {W 2 L 1 nf 1} "joins the fast line in fast mode"
+device MG4 pfet_01v8_lvt {D vf G FAST S VIN B VIN} {W 0.42 L 20 nf 1} "weak, so it barely fights MG3 during the edges"
+
+section "output mirrors"
+units MO1_ 4 pfet_01v8_lvt {D ITAIL G vb S VIN B VIN} $punit "2 uA base"
+units MO2_ 20 pfet_01v8_lvt {D ITAIL G vf S VIN B VIN} $punit "10 uA more in fast mode"
+units MO3_ 10 pfet_01v8_lvt {D ICG G vb S VIN B VIN} $punit "5 uA base, 1:4 to M10 and M11"
+units MO4_ 50 pfet_01v8_lvt {D ICG G vf S VIN B VIN} $punit "25 uA more in fast mode"
+units MO5_ 20 pfet_01v8_lvt {D IBLEED G vf S VIN B VIN} $punit "10 uA in fast mode only"
+
+# The starved pull-ups hang on vp, not vb. On vb they lose their current whenever MG3 and MG4
+# conduct together, and at power-up FASTB could then stay low for good.
+section "slow fast"
+device MF1 pfet_01v8_lvt {D f1 G vp S VIN B VIN} $punit "0.5 uA rising edge"
+device MF2 pfet_01v8_lvt {D FAST G modeb S f1 B VIN} {W 1 L 1 nf 1} "switch, L 1 for low leakage when hot"
+device MF3 nfet_01v8 {D FAST G modeb S f2 B VSS} {W 1 L 0.15 nf 1} "switch"
+device MF4 nfet_01v8 {D f2 G ng S VSS B VSS} $nunit "0.5 uA falling edge, half MR1"
+device MF5 nfet_01v8 {D VSS G FAST S VSS B VSS} {W 4 L 4 nf 1} "with MF6 and the 100 fF load, about 1 us at 0.5 uA"
+device MF6 pfet_01v8_lvt {D VIN G FAST S VIN B VIN} {W 4 L 4 nf 1} "evens out the NMOS capacitance over the swing"
+device MF7 nfet_01v8 {D FAST G ENB S VSS B VSS} {W 1 L 0.15 nf 1} "low while disabled"
+
+section "slow fastb"
+device MF11 pfet_01v8_lvt {D f11 G vp S VIN B VIN} $punit "0.5 uA rising edge"
+device MF12 pfet_01v8_lvt {D FASTB G modei S f11 B VIN} {W 1 L 1 nf 1} "switch, L 1 for low leakage when hot"
+device MF13 nfet_01v8 {D FASTB G modei S f12 B VSS} {W 1 L 0.15 nf 1} "switch"
+device MF14 nfet_01v8 {D f12 G ng S VSS B VSS} $nunit "0.5 uA falling edge, half MR1"
+device MF15 nfet_01v8 {D VSS G FASTB S VSS B VSS} {W 4 L 4 nf 1} "with MF16 and the 100 fF load, about 1 us at 0.5 uA"
+device MF16 pfet_01v8_lvt {D VIN G FASTB S VIN B VIN} {W 4 L 4 nf 1} "evens out the NMOS capacitance over the swing"
+device MF17 pfet_01v8_lvt {D FASTB G eni S VIN B VIN} {W 1 L 1 nf 1} "high while disabled, L 1 so its leakage stays under the 0.5 uA pull-down"

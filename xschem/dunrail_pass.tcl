@@ -1,0 +1,22 @@
+port VIN inout
+port VSS inout
+port X in
+port VOUT inout
+port IBLEED in
+port ENB in
+port FAST in
+port FASTB in
+
+section "pass device"
+device MP pfet_01v8 {D VOUT G X S VIN B VIN} {W 1350 L 0.15 nf 270} "15.7 mA at X 0.3 V and Vsd 0.3 V at ss, -40 C and VIN 1.5 V, in 5 um fingers"
+
+section "pull-up of X while disabled"
+device MPU pfet_01v8_lvt {D X G enable S VIN B VIN} {W 1 L 0.5 nf 1} "charges X to VIN in about 70 ns, and the long L keeps its leakage into X low while enabled"
+device MINP pfet_01v8_lvt {D enable G ENB S VIN B VIN} {W 1 L 0.35 nf 1} "inverter of ENB, drives one small gate"
+device MINN nfet_01v8 {D enable G ENB S VSS B VSS} {W 0.42 L 0.15 nf 1} "inverter of ENB, minimum size"
+
+section "fast-mode bleed"
+device MB1 nfet_01v8 {D IBLEED G IBLEED S VSS B VSS} {W 2 L 1 nf 1} "diode for the 10 uA of IBLEED, about 0.78 V of Vgs at tt"
+device MBS nfet_01v8 {D bleed_gate G FAST S IBLEED B VSS} {W 1 L 0.15 nf 1} "connects the mirror gate in fast mode, carries no DC current"
+device MBOFF nfet_01v8 {D bleed_gate G FASTB S VSS B VSS} {W 1 L 0.15 nf 1} "holds the mirror gate at VSS in low-power mode"
+device MB2 nfet_01v8 {D VOUT G bleed_gate S VSS B VSS} {W 18 L 1 nf 9} "nine units of MB1 sink 90 uA, L of 1 um keeps it flat down to VOUT 1.16 V"
