@@ -9,7 +9,7 @@ vref refsource 0 0.9
 rref refsource ref 10k
 ven ensource 0 pwl(0 0 5u 0 5.001u {vdd})
 ren ensource en 1k
-vmode modesource 0 pwl(0 0 60u 0 60.001u {vdd})
+vmode modesource 0 pwl(0 0 40u 0 40.001u {vdd})
 rmode modesource mode 1k
 
 * LOAD
@@ -19,10 +19,10 @@ xdut vin 0 vout ref en mode dunrail
 
 .control
 save v(vout)
-tran 10n 80u
+tran 10n 140u
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
-echo "dv_mv excursion vout.txt 60e-6 80e-6" > figures.txt
+echo "dv_mv excursion vout.txt 40e-6 140e-6" > figures.txt
 .endc
 .end

@@ -1,6 +1,11 @@
 package require tcltest
 namespace import ::tcltest::*
 
+# Scratch files go to a folder of this run, never into the work tree.
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dunrail-tests-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 set script [file join $root scripts measure.tcl]
@@ -468,3 +473,4 @@ test figures-6 {the command line prints one line a figure} -body {
 
 file delete {*}[lsort -unique $written]
 cleanupTests
+file delete -force $scratch

@@ -1,6 +1,11 @@
 package require tcltest
 namespace import ::tcltest::*
 
+# Scratch files go to a folder of this run, never into the work tree.
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dunrail-tests-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts size.tcl]
 set script [file join $root scripts size.tcl]
@@ -178,3 +183,4 @@ test params-5 {a repeated key stops the script} -body {
 } -result {1 {size.tcl: twice.params:24: key 'cc' given twice}}
 
 cleanupTests
+file delete -force $scratch

@@ -4,13 +4,14 @@ port EN in
 port MODE in
 port ITAIL out
 port ICG out
+port IREP out
 port IBLEED out
 port ENB out
 port FAST out
 port FASTB out
 
-# Ratioed devices are repeated nf=1 units. The kit bins its models on the total width, so fingers of
-# one wide device do not carry the same current as single units.
+# Ratioed devices are repeated nf=1 units. Plain ngspice bins the kit's models on total width, so fingers
+# of one wide device do not carry the same current as single units there; the units hold in every mode.
 proc units {name count model pins parameters note} {
     for {set i 1} {$i <= $count} {incr i} {
         device $name$i $model $pins $parameters $note
@@ -68,23 +69,24 @@ units MO2_ 20 pfet_01v8_lvt {D ITAIL G vf S VIN B VIN} $punit "10 uA more in fas
 units MO3_ 10 pfet_01v8_lvt {D ICG G vb S VIN B VIN} $punit "5 uA base, 1:4 to M10 and M11"
 units MO4_ 50 pfet_01v8_lvt {D ICG G vf S VIN B VIN} $punit "25 uA more in fast mode"
 units MO5_ 20 pfet_01v8_lvt {D IBLEED G vf S VIN B VIN} $punit "10 uA in fast mode only"
+units MO6_ 5 pfet_01v8_lvt {D IREP G vp S VIN B VIN} $punit "2.5 uA into the VCN replica in both modes"
 
 # The starved pull-ups hang on vp, not vb. On vb they lose their current whenever MG3 and MG4
 # conduct together, and at power-up FASTB could then stay low for good.
 section "slow fast"
-device MF1 pfet_01v8_lvt {D f1 G vp S VIN B VIN} $punit "0.5 uA rising edge"
+device MF1 pfet_01v8_lvt {D f1 G vp S VIN B VIN} {W 0.42 L 16 nf 1} "about 25 nA, so the bias currents ramp over about 10 us"
 device MF2 pfet_01v8_lvt {D FAST G modeb S f1 B VIN} {W 1 L 1 nf 1} "switch, L 1 for low leakage when hot"
 device MF3 nfet_01v8 {D FAST G modeb S f2 B VSS} {W 1 L 0.15 nf 1} "switch"
-device MF4 nfet_01v8 {D f2 G ng S VSS B VSS} $nunit "0.5 uA falling edge, half MR1"
-device MF5 nfet_01v8 {D VSS G FAST S VSS B VSS} {W 4 L 4 nf 1} "with MF6 and the 100 fF load, about 1 us at 0.5 uA"
+device MF4 nfet_01v8 {D f2 G ng S VSS B VSS} {W 0.42 L 8 nf 1} "about 15 nA, so the bias currents ramp over about 10 us"
+device MF5 nfet_01v8 {D VSS G FAST S VSS B VSS} {W 4 L 4 nf 1} "MOS capacitance, with MF6 even over the swing"
 device MF6 pfet_01v8_lvt {D VIN G FAST S VIN B VIN} {W 4 L 4 nf 1} "evens out the NMOS capacitance over the swing"
 device MF7 nfet_01v8 {D FAST G ENB S VSS B VSS} {W 1 L 0.15 nf 1} "low while disabled"
 
 section "slow fastb"
-device MF11 pfet_01v8_lvt {D f11 G vp S VIN B VIN} $punit "0.5 uA rising edge"
+device MF11 pfet_01v8_lvt {D f11 G vp S VIN B VIN} {W 0.42 L 16 nf 1} "about 25 nA, so the bias currents ramp over about 10 us"
 device MF12 pfet_01v8_lvt {D FASTB G modei S f11 B VIN} {W 1 L 1 nf 1} "switch, L 1 for low leakage when hot"
 device MF13 nfet_01v8 {D FASTB G modei S f12 B VSS} {W 1 L 0.15 nf 1} "switch"
-device MF14 nfet_01v8 {D f12 G ng S VSS B VSS} $nunit "0.5 uA falling edge, half MR1"
-device MF15 nfet_01v8 {D VSS G FASTB S VSS B VSS} {W 4 L 4 nf 1} "with MF16 and the 100 fF load, about 1 us at 0.5 uA"
+device MF14 nfet_01v8 {D f12 G ng S VSS B VSS} {W 0.42 L 8 nf 1} "about 15 nA, so the bias currents ramp over about 10 us"
+device MF15 nfet_01v8 {D VSS G FASTB S VSS B VSS} {W 4 L 4 nf 1} "MOS capacitance, with MF16 even over the swing"
 device MF16 pfet_01v8_lvt {D VIN G FASTB S VIN B VIN} {W 4 L 4 nf 1} "evens out the NMOS capacitance over the swing"
 device MF17 pfet_01v8_lvt {D FASTB G eni S VIN B VIN} {W 1 L 1 nf 1} "high while disabled, L 1 so its leakage stays under the 0.5 uA pull-down"
