@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := dunrail_bias dunrail_ota dunrail_pass dunrail_divider dunrail_cout
@@ -48,11 +49,10 @@ tcltest:
 signoff: netlist
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  start=$$(date +%s); \
-	  signoff run $$config; status=$$?; \
-	  echo "signoff run $$config: exit $$status, $$(( $$(date +%s) - start )) s wall"; \
-	  test $$status -eq 0 || exit $$status; \
+	  TIMEFORMAT="signoff run $$config: %U s user and %S s system CPU, %R s wall"; \
+	  time signoff run $$config || exit $$?; \
 	done
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || true
 
 test: check-schematics tcltest signoff
 

@@ -19,10 +19,10 @@ xdut vin 0 vout ref en mode dunrail
 
 .control
 save v(vout)
-tran 20n 50u
+tran 20n 100u
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
-echo "dev_pct worst vout.txt 1.2 40e-6 50e-6" > figures.txt
+echo "dev_pct worst vout.txt 1.2 90e-6 100e-6" > figures.txt
 .endc
 .end

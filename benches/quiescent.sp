@@ -16,11 +16,11 @@ xdut vin 0 vout ref en mode dunrail
 
 .control
 save i(vsupply) v(vout)
-tran 20n 120u
+tran 20n 160u
 meas tran supply_lp avg i(vsupply) from=50u to=60u
-meas tran supply_fast avg i(vsupply) from=110u to=120u
+meas tran supply_fast avg i(vsupply) from=150u to=160u
 meas tran vout_lp avg v(vout) from=50u to=60u
-meas tran vout_fast avg v(vout) from=110u to=120u
+meas tran vout_fast avg v(vout) from=150u to=160u
 let iq_lp_ua = -supply_lp * 1e6
 let iq_fast_ua = -supply_fast * 1e6
 print iq_lp_ua iq_fast_ua

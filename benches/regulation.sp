@@ -14,17 +14,18 @@ rmode modesource mode 1k
 
 * LOAD
 * low-power mode 0, 10 uA, 0.1 mA, 1 mA; fast mode 1 mA, 10 mA, 0.1 mA, 0; edges of 1 us
-iload vout 0 pwl(0 0 40u 0 41u 10u 60u 10u 61u 0.1m 80u 0.1m 81u 1m 130u 1m 131u 10m 150u 10m 151u 0.1m 170u 0.1m 171u 0)
+* The mode edge takes tens of us, so fast mode is first measured 60 us after MODE rises.
+iload vout 0 pwl(0 0 40u 0 41u 10u 60u 10u 61u 0.1m 80u 0.1m 81u 1m 160u 1m 161u 10m 180u 10m 181u 0.1m 200u 0.1m 201u 0)
 
 xdut vin 0 vout ref en mode dunrail
 
 .control
 save v(vout)
-tran 20n 190u
+tran 20n 220u
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
 echo "lp_dev_pct worst vout.txt 1.2 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6" > figures.txt
-echo "fast_dev_pct worst vout.txt 1.2 120e-6 130e-6 140e-6 150e-6 160e-6 170e-6 180e-6 190e-6" >> figures.txt
+echo "fast_dev_pct worst vout.txt 1.2 150e-6 160e-6 170e-6 180e-6 190e-6 200e-6 210e-6 220e-6" >> figures.txt
 .endc
 .end

@@ -50,7 +50,7 @@ units M8 6 nfet_01v8 {D A G n7 S VSS B VSS} $sink_unit "1:1 with M7"
 
 section "common-gate device"
 device M9 nfet_01v8 {D X G VCN S A B VSS} [concat $cg_unit mult 42] "21 uA at gm/Id 22, short for fT"
-device CVCN nfet_01v8 {D VSS G VCN S VSS B VSS} {W 10 L 10 nf 1} "0.8 pF, holds VCN against X"
+device CVCN nfet_01v8 {D VSS G VCN S VSS B VSS} {W 20 L 20 nf 1} "3.4 pF, so VCN follows A through Cgs9 by only 6 % at the local loop crossover"
 
 section "extra current through M9"
 device M9C2 nfet_01v8 {D ICG G VCN S a10 B VSS} [concat $cg_unit mult 10] "M9 at its density"

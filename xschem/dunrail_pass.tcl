@@ -8,7 +8,7 @@ port FAST in
 port FASTB in
 
 section "pass device"
-device MP pfet_01v8 {D VOUT G X S VIN B VIN} {W 1350 L 0.15 nf 270} "15.7 mA at X 0.3 V and Vsd 0.3 V at ss, -40 C and VIN 1.5 V, in 5 um fingers"
+device MP pfet_01v8 {D VOUT G X S VIN B VIN} {W 1850 L 0.18 nf 370} "16 mA at X 0.3 V and Vsd 0.3 V at ss, -40 C, VIN 1.5 V; L 0.18 cuts the ff hot off-current 70 times"
 
 section "pull-up of X while disabled"
 device MPU pfet_01v8_lvt {D X G enable S VIN B VIN} {W 1 L 0.5 nf 1} "charges X to VIN in about 70 ns, and the long L keeps its leakage into X low while enabled"
