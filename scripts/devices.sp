@@ -15,7 +15,7 @@ xmnstd dnstd g 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 
 vdplvt dplvt 0 -0.6
 xmplvt dplvt gn 0 0 sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vdpstd dpstd 0 -0.3
-xmpstd dpstd gn 0 0 sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpstd dpstd gn 0 0 sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .save v(g) i(vdnlvt) i(vdnstd) i(vdplvt) i(vdpstd)
 .save @m.xmnlvt.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xmnstd.msky130_fd_pr__nfet_01v8[cgg]
@@ -40,7 +40,7 @@ let cgg_pstd = @m.xmpstd.msky130_fd_pr__pfet_01v8[cgg]
 let squares_nlvt = 10
 let squares_nstd = 10
 let squares_plvt = 10
-let squares_pstd = 10/0.15
+let squares_pstd = 10/0.18
 let vds_nlvt = 0.6
 let vds_nstd = 0.6
 let vds_plvt = 0.6
@@ -71,9 +71,9 @@ foreach dev nlvt nstd plvt pstd
 end
 
 * MP SIZING POINT
-* Vsg 1.2 V and Vsd 0.3 V, scaled from 10 um to 1500 um
+* Vsg 1.2 V and Vsd 0.3 V, scaled from 10 um to 1850 um
 dc vg 1.2 1.2 0.1
-let mp = abs(i(vdpstd))*150
+let mp = abs(i(vdpstd))*185
 echo RESULT mp_sizing_point $&mp
 .endc
 .end

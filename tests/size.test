@@ -9,7 +9,7 @@ configure -tmpdir $scratch
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts size.tcl]
 set script [file join $root scripts size.tcl]
-set budget [file join $root scripts size.params]
+set budget [file join $root tests cases size_plan.params]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}

@@ -65,7 +65,7 @@ device MG4 pfet_01v8_lvt {D vf G FAST S VIN B VIN} {W 0.42 L 20 nf 1} "weak, so 
 
 section "output mirrors"
 units MO1_ 4 pfet_01v8_lvt {D ITAIL G vb S VIN B VIN} $punit "2 uA base"
-units MO2_ 20 pfet_01v8_lvt {D ITAIL G vf S VIN B VIN} $punit "10 uA more in fast mode"
+units MO2_ 16 pfet_01v8_lvt {D ITAIL G vf S VIN B VIN} $punit "8 uA more in fast mode, a 10 uA tail keeps the light-load margin at ff hot"
 units MO3_ 10 pfet_01v8_lvt {D ICG G vb S VIN B VIN} $punit "5 uA base, 1:4 to M10 and M11"
 units MO4_ 50 pfet_01v8_lvt {D ICG G vf S VIN B VIN} $punit "25 uA more in fast mode"
 units MO5_ 20 pfet_01v8_lvt {D IBLEED G vf S VIN B VIN} $punit "10 uA in fast mode only"
