@@ -5,7 +5,7 @@ LEAVES := dunrail_bias dunrail_ota dunrail_pass dunrail_divider dunrail_cout
 BUILD := build/netlist
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics check-schematics sim test tcltest signoff blocks size clean
+.PHONY: all netlist schematics check-schematics sim test tcltest signoff blocks size plots clean
 
 all: netlist
 
@@ -39,8 +39,13 @@ sim: netlist
 size:
 	tclsh scripts/size.tcl scripts/size.params
 
+# Curves of the datasheet, drawn from the last whole sign-off run (needs gnuplot)
+plots:
+	tclsh scripts/plots.tcl
+
+# Block benches, by hand: the kit's own binning mode comes from benches/block/.spiceinit
 blocks: netlist
-	for bench in benches/block/*_tb.sp; do ngspice -b $$bench || exit 1; done
+	for bench in benches/block/*_tb.sp; do SPICE_USERINIT_DIR=benches/block ngspice -b $$bench || exit 1; done
 
 # TESTS
 tcltest:

@@ -27,6 +27,9 @@ if (vout_op < 1.1) | (vout_op > 1.3)
 end
 ac dec 20 1k 100meg
 let rejection = -db(v(vout)/v(supply))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 meas ac psrr_100k_db find rejection at=100k
 meas ac psrr_1m_db find rejection at=1meg
 .endc

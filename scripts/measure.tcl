@@ -523,7 +523,7 @@ proc measure::print {figures names} {
 }
 
 proc measure::main {arguments} {
-    set usage "usage: tclsh scripts/measure.tcl loopgain VFILE IFILE | settle FILE T0 TOL_PCT | worst FILE TARGET START STOP ... | startup FILE T95 LOW HIGH | later A B | figures DIR"
+    set usage "usage: tclsh scripts/measure.tcl loopgain VFILE IFILE | settle FILE T0 TOL_PCT | worst FILE TARGET START STOP ... | startup FILE T95 LOW HIGH | later A B | figures DIR | bode VFILE IFILE"
     set arguments [lassign $arguments command]
     switch -- $command {
         loopgain {
@@ -553,6 +553,14 @@ proc measure::main {arguments} {
             if {[llength $arguments] != 1} {error $usage}
             lassign [figures [lindex $arguments 0]] values order
             print $values $order
+        }
+        bode {
+            if {[llength $arguments] != 2} {error $usage}
+            lassign [loop_gain {*}$arguments] frequencies gains
+            lassign [bode $gains] magnitudes phases
+            foreach f $frequencies magnitude $magnitudes phase $phases {
+                puts [format "%.6e %.4f %.3f" $f $magnitude $phase]
+            }
         }
         later {
             if {[llength $arguments] != 2} {error $usage}

@@ -366,6 +366,15 @@ test later-2 {a word that is not a number fails} -body {
     lindex [run later 3.5 soon] 0
 } -result 1
 
+# BODE TABLE
+
+test bode-1 {the table gives the loop gain of a known two-pole loop} -body {
+    lassign [run bode {*}[write_loop bode 1000.0 {1e4 1e7}]] status output
+    set first [split [lindex [split $output \n] 0]]
+    # at 10 Hz: 1000/(1 + j 6.28e-3)(1 + j 6.28e-6) is 60.0 dB at -0.36 degrees
+    list $status [format %.1f [lindex $first 1]] [format %.2f [lindex $first 2]] [llength [split $output \n]]
+} -result {0 60.0 -0.36 281}
+
 # BENCH FIGURES
 
 proc figure_folder {lines} {

@@ -1,9 +1,9 @@
 dunrail_cout block bench
-* Needs build/xschem/dunrail_cout.spice, netlisted from xschem/dunrail_cout.sch with .subckt and .ends uncommented.
+* Needs build/netlist/dunrail_cout.spice, netlisted from xschem/dunrail_cout.sch with .subckt and .ends uncommented.
 * Only the capacitor corner matters here: run the slow corner with section hh and the fast one with ll.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/dunrail_cout.spice
+.include build/netlist/dunrail_cout.spice
 
 .param vdd=1.8
 .temp 27

@@ -1,11 +1,11 @@
 dunrail_divider block bench
-* Needs build/xschem/dunrail_divider.spice, netlisted from xschem/dunrail_divider.sch with .subckt and .ends uncommented.
+* Needs build/netlist/dunrail_divider.spice, netlisted from xschem/dunrail_divider.sch with .subckt and .ends uncommented.
 * Only the resistor corner matters here: run the slow corner with section hh and the fast one with ll. The mismatch
 * loop spreads only under a section with mismatch on (tt_mm), and prints zero spread otherwise. Under tt_mm the
 * first two steps see one unseeded draw.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/dunrail_divider.spice
+.include build/netlist/dunrail_divider.spice
 
 .param vdd=1.8
 .temp 27

@@ -1,9 +1,9 @@
 dunrail_pass block bench
-* Needs build/xschem/dunrail_pass.spice, netlisted from xschem/dunrail_pass.sch with .subckt and .ends uncommented.
-* Needs a .spiceinit with "set ngbehavior=hsa": MP's 5 um fingers must be binned per finger, not on the 1.35 mm total.
+* Needs build/netlist/dunrail_pass.spice, netlisted from xschem/dunrail_pass.sch with .subckt and .ends uncommented.
+* Needs a .spiceinit with "set ngbehavior=hsa": MP's 5 um fingers must be binned per finger, not on the 1.85 mm total.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/dunrail_pass.spice
+.include build/netlist/dunrail_pass.spice
 
 .param vdd=1.8
 .temp 27

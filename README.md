@@ -22,7 +22,32 @@ tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C,
 VIN 1.5 and 1.98 V and -40 and 85 C where the row asks for it. The mismatch rows take 30 fixed seeds at each
 input limit at tt. No block is drawn yet, so nothing here is extracted.
 
-RESULTS_TABLE
+| Row | Figure (bench) | Limit | Worst, schematic | Where |
+|---|---|---|---|---|
+| function_tt | vout_dev_pct (system) | at most 3 % | 1.22 % | tt |
+| function | vout_dev_pct (system) | at most 3 % | 1.97 % | ff_hot |
+| startup | start_us (system) | at most 50 us | 6.09 us | ss_cold |
+| bias_startup | start_us (core_startup) | at most 20 us | 4.07 us | ff_hot |
+| vout_lp | lp_dev_pct (regulation) | at most 3 % | 2.62 % | ss_cold, 85 C, 1.98 V |
+| vout_fast | fast_dev_pct (regulation) | at most 3 % | 1.84 % | ss_cold, -40 C, 1.5 V |
+| vout_lp_mismatch | lp_dev_pct (regulation) | at most 3 % | 2.68 % | tt, 1.5 V, seed 15 of 30 |
+| vout_fast_mismatch | fast_dev_pct (regulation) | at most 3 % | 2.85 % | tt, 1.5 V, seed 15 of 30 |
+| dropout | dev_pct (dropout) | at most 3 % | 1.84 % | ss_cold |
+| pm_fast | pm_deg (stability) | at least 45 deg | 49.1 deg | ss_cold, 10 mA |
+| pm_lp | pm_deg (stability) | at least 45 deg | 45.9 deg | ss_cold, 1 mA |
+| step_undershoot | undershoot_mv (loadstep) | at most 200 mV | 57.7 mV | ss_cold |
+| step_settle | settle_ns (loadstep) | at most 1000 ns | 172 ns | ss_cold |
+| step_undershoot_stretch | undershoot_mv (loadstep) | at most 120 mV, stretch | 57.7 mV | ss_cold |
+| psrr_100k | psrr_100k_db (psrr) | at least 22 dB | 25.9 dB | ss_cold |
+| psrr_1m_stretch | psrr_1m_db (psrr) | at least 15 dB, stretch | 3.1 dB, missed | tt |
+| iq_lp | iq_lp_ua (quiescent) | at most 80 uA | 63.6 uA | tt |
+| iq_fast | iq_fast_ua (quiescent) | at most 400 uA | 386.4 uA | tt |
+| mode_switch | dv_mv (modeswitch) | at most 60 mV | 40.2 mV | tt |
+| model_undershoot | undershoot_error_pct (model) | at most 20 % | no figure: the model is not built | |
+
+The verdict of that run is SIGNOFF OPEN: every row on transistors is met on the schematic, the model's row is
+open, and the stretch row at 1 MHz is missed. The phase margin is the lower of two double-injection probes,
+at FB and at X, so that the loop through Cc and M9 is judged too.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`.
 
