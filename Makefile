@@ -52,12 +52,12 @@ tcltest:
 	tclsh tests/all.tcl
 
 signoff: netlist
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || true
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  TIMEFORMAT="signoff run $$config: %U s user and %S s system CPU, %R s wall"; \
 	  time signoff run $$config || exit $$?; \
 	done
-	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || true
 
 test: check-schematics tcltest signoff
 
