@@ -481,5 +481,6 @@ test figures-6 {the command line prints one line a figure} -body {
 } -result {0 {dip_mv = 49.5025}}
 
 file delete {*}[lsort -unique $written]
+file delete -force [file join [temporaryDirectory] figures_case]
 cleanupTests
 file delete -force $scratch

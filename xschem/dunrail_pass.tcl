@@ -12,7 +12,11 @@ device MP pfet_01v8 {D VOUT G X S VIN B VIN} {W 1850 L 0.18 nf 370} "16 mA at X 
 
 section "pull-up of X while disabled"
 device MPU pfet_01v8_lvt {D X G enable S VIN B VIN} {W 1 L 0.5 nf 1} "charges X to VIN in about 70 ns, and the long L keeps its leakage into X low while enabled"
-device MINP pfet_01v8_lvt {D enable G ENB S VIN B VIN} {W 1 L 0.35 nf 1} "inverter of ENB, drives one small gate"
+# MPU lets go of X over about 10 us after EN rises. Released at once, X fell to ground within 100 ns, and MP
+# charged VOUT to VIN before the loop could answer.
+device MINP1 pfet_01v8_lvt {D pullup G ENB S VIN B VIN} {W 0.42 L 20 nf 1} "two in series, about 0.5 uA at tt, for the slow release"
+device MINP2 pfet_01v8_lvt {D enable G ENB S pullup B VIN} {W 0.42 L 20 nf 1} "the kit has no longer lvt PMOS"
+device CEN nfet_01v8 {D VSS G enable S VSS B VSS} {W 20 L 20 nf 1} "3.4 pF, largest above threshold, where MPU lets go"
 device MINN nfet_01v8 {D enable G ENB S VSS B VSS} {W 0.42 L 0.15 nf 1} "inverter of ENB, minimum size"
 
 section "fast-mode bleed"
