@@ -33,7 +33,7 @@ First review
        multiplier at 1.5 V.
      - serious
      - Every PMOS but MP is pfet_01v8_lvt.
-     - ``vout_lp`` and ``vout_fast`` at 1.5 V and -40 C, ``bias_startup`` at ss_cold: 4.07 us, met
+     - ``vout_lp`` and ``vout_fast`` at 1.5 V and -40 C, ``bias_startup`` at ss_cold: 3.90 us, met
    * - DR-3
      - The mode change disturbs VOUT by more than 60 mV: the two current sources of the common-gate
        branch step from different mirrors and their skew integrates on Cc.
@@ -58,7 +58,7 @@ First review
      - serious
      - The bench reads the core's supply current through its VIN source, for a 100 ns and a 100 us ramp,
        and reports the later one.
-     - ``bias_startup``: 4.07 us, met
+     - ``bias_startup``: 3.90 us, met
    * - DR-6
      - A reference of about 1 uA cannot feed a matched common-gate branch.
      - serious
@@ -108,7 +108,7 @@ Second review
      - A third copy of the core, started by an initial condition on the bias's gate line, gives the current
        of a running core at the same corner. Each ramp's final current must lie within 20 % of it, or the
        run gives no value.
-     - ``bias_startup``: 4.07 us, met; ``tests/measure.test`` (startup-4, a core that never starts)
+     - ``bias_startup``: 3.90 us, met; ``tests/measure.test`` (startup-4, a core that never starts)
    * - R2-2
      - A probe at FB leaves the loop VOUT, Cc, M9, X, MP closed, whose margin follows from its damping
        alone (about 23 and 34 degrees with the first budget).
@@ -116,7 +116,8 @@ Second review
      - The stability bench probes at FB and at X and reports the lower margin. I_cg was doubled (20 and
        120 uA) and Cc taken to 3 pF. Simulation confirmed the case first: 34 degrees at X against over
        50 at FB (``doc/failures/ota-local-loop.md``).
-     - ``pm_lp``: 45.9 degrees, met; ``pm_fast``: 49.1 degrees, met
+     - ``pm_lp``: 45.9 degrees, met; ``pm_fast``: 49.1 degrees, met; the project's rows
+       ``pm_local_lp`` and ``pm_local_fast`` hold the probe at X alone to 45 degrees at full load
    * - R2-3
      - The slow FAST edge switches NMOS and PMOS fingers at unrelated thresholds, and the skew reaches VOUT
        as current into X.

@@ -15,6 +15,28 @@ so Cc never loads X.
                   +-- IBLEED, ENB, FAST, FASTB --------------------> dunrail_pass      +-- dunrail_cout (100 pF)
 ```
 
+## Cells
+
+| Cell | Kind | Ports |
+|---|---|---|
+| dunrail_bias | xschem | VIN VSS EN MODE ITAIL ICG IREP IBLEED ENB FAST FASTB |
+| dunrail_ota | xschem | VIN VSS REF FB X A VOUT ITAIL ICG VCN |
+| dunrail_pass | xschem | VIN VSS X VOUT IBLEED ENB FAST FASTB |
+| dunrail_divider | xschem | VOUT FB VSS |
+| dunrail_cout | xschem | VOUT VSS |
+| dunrail_core | SPICE | VIN VSS REF FB X VOUT EN MODE IBLEED ENB FAST FASTB |
+| dunrail | SPICE | VIN VSS VOUT REF EN MODE |
+
+The first stage differs from the plan in three ways, each with a note in `doc/failures/`:
+- Nothing in it switches. Its mirrors are fixed and MODE scales only the bias currents, so it takes no FAST
+  or FASTB. Switched fingers gave 599 mV of disturbance at the mode change.
+- VCN is fed a constant 2.5 uA from the bias (IREP) into a replica of M9 on a res_high_po bottom, so A sits
+  near 0.3 V in low-power mode and near 0.2 V in fast mode.
+- A is a port, so that its estimated wire load sits in `dunrail_core` with the others.
+
+`dunrail_loop` in `spice/dunrail.spice` is the top with both sides of X and FB brought out; `dunrail` closes
+them, and the stability bench breaks them.
+
 ## Results
 
 Schematic figures from the whole `signoff run signoff/dunrail.toml` of 2026-12-25, worst over the corners
@@ -26,8 +48,8 @@ input limit at tt. No block is drawn yet, so nothing here is extracted.
 |---|---|---|---|---|
 | function_tt | vout_dev_pct (system) | at most 3 % | 1.22 % | tt |
 | function | vout_dev_pct (system) | at most 3 % | 1.97 % | ff_hot |
-| startup | start_us (system) | at most 50 us | 6.09 us | ss_cold |
-| bias_startup | start_us (core_startup) | at most 20 us | 4.07 us | ff_hot |
+| startup | start_us (system) | at most 50 us | 9.05 us | ss_cold |
+| bias_startup | start_us (core_startup) | at most 20 us | 3.90 us | ff_hot |
 | vout_lp | lp_dev_pct (regulation) | at most 3 % | 2.62 % | ss_cold, 85 C, 1.98 V |
 | vout_fast | fast_dev_pct (regulation) | at most 3 % | 1.84 % | ss_cold, -40 C, 1.5 V |
 | vout_lp_mismatch | lp_dev_pct (regulation) | at most 3 % | 2.68 % | tt, 1.5 V, seed 15 of 30 |
@@ -45,7 +67,11 @@ input limit at tt. No block is drawn yet, so nothing here is extracted.
 | mode_switch | dv_mv (modeswitch) | at most 60 mV | 40.2 mV | tt |
 | model_undershoot | undershoot_error_pct (model) | at most 20 % | no figure: the model is not built | |
 
-The verdict of that run is SIGNOFF OPEN: every row on transistors is met on the schematic, the model's row is
+| pm_local_lp (project) | pm_x_deg (stability) | at least 45 deg | 45.9 deg | ss_cold, 1 mA |
+| pm_local_fast (project) | pm_x_deg (stability) | at least 45 deg | 49.1 deg | ss_cold, 10 mA |
+
+The last two rows are the project's own: the margin of the probe at X alone at full load, where the loop
+through Cc, M9 and MP sets it. The verdict of that run is SIGNOFF OPEN: every row on transistors is met on the schematic, the model's row is
 open, and the stretch row at 1 MHz is missed. The phase margin is the lower of two double-injection probes,
 at FB and at X, so that the loop through Cc and M9 is judged too.
 

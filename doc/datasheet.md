@@ -29,7 +29,8 @@ MODE scales the bias currents of the first stage by five (tail) and six (common-
 25 us after MODE changes (block bench `benches/block/bias_tb.sp` at tt: FAST and FASTB edges of 25 to
 29 us), so the loop stays settled through the change. Loads of fast mode should wait for the ramp to end.
 
-With EN low the bias is off, X is pulled to VIN and the output falls to 0 V through the divider.
+With EN low the bias is off, X is pulled to VIN and the output falls to 0 V through the divider. When EN
+rises, the pass gate is let go over about 10 us, so VOUT rises without overshoot (start-up peak in the table).
 
 ## Characteristics
 
@@ -47,13 +48,14 @@ low R and C). Accuracy rows also run at 1.5 and 1.98 V and at -40 and 85 C at ea
 | Phase margin, fast | 0.1 mA, 1 mA, 10 mA | 53.9 deg | 49.1 deg | 49.5 deg | 45 deg |
 | Load step undershoot | fast, 1 to 9 mA in 100 ns | 52.4 mV | 57.7 mV | 56.4 mV | 200 mV |
 | Load step settling to 1 % | fast, 1 to 9 mA in 100 ns | 131 ns | 172 ns | 117 ns | 1000 ns |
-| Supply rejection at 100 kHz | fast, 10 mA | 31.6 dB | 25.9 dB | 32.9 dB | 22 dB |
+| Supply rejection at 100 kHz | fast, 10 mA | 31.6 dB | 25.9 dB | 34.7 dB | 22 dB |
 | Supply rejection at 1 MHz | fast, 10 mA | 3.1 dB | 11.9 dB | 4.0 dB | 15 dB, stretch |
 | Quiescent current, low-power | no load, divider included | 63.6 uA | | | 80 uA |
 | Quiescent current, fast | no load, divider and bleed included | 386.4 uA | | | 400 uA |
 | Mode change disturbance | low-power to fast at 1 mA | 40.2 mV | 31.1 mV | 38.4 mV | 60 mV |
-| Start-up from EN | low-power, to within 3 % | 5.05 us | 6.09 us | 3.90 us | 50 us |
-| Bias start-up | core alone, 100 ns and 100 us VIN ramps | 1.36 us | 3.24 us | 4.07 us | 20 us |
+| Start-up from EN | low-power, to within 3 % | 8.12 us | 9.05 us | 7.27 us | 50 us |
+| Start-up peak of VOUT | low-power, 10 uA, no row | 1.224 V | 1.202 V | 1.224 V | |
+| Bias start-up | core alone, 100 ns and 100 us VIN ramps | 1.32 us | 3.15 us | 3.90 us | 20 us |
 
 The phase margin is the lower of two double-injection probes, one at FB and one at X, so that the local
 loop through Cc, M9 and the pass device is judged as well as the outer loop.
