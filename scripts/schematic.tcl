@@ -52,6 +52,13 @@ proc device {name model pins parameters {note ""}} {
     lappend ::devices [list $name $model $kind $pins $parameters $note]
 }
 
+# repeated units NAME1, NAME2, ..., the note beside the first
+proc units {name count model pins parameters {note ""}} {
+    for {set i 1} {$i <= $count} {incr i} {
+        device $name$i $model $pins $parameters [expr {$i == 1 ? $note : ""}]
+    }
+}
+
 proc section {title} {
     lappend ::devices [list $title {} section {} {} {}]
 }

@@ -12,11 +12,6 @@ port FASTB out
 
 # Ratioed devices are repeated nf=1 units. Plain ngspice bins the kit's models on total width, so fingers
 # of one wide device do not carry the same current as single units there; the units hold in every mode.
-proc units {name count model pins parameters note} {
-    for {set i 1} {$i <= $count} {incr i} {
-        device $name$i $model $pins $parameters $note
-    }
-}
 set nunit {W 4 L 2 nf 1}    ;# 0.5 uA at tt
 set punit {W 1 L 2 nf 1}    ;# 0.5 uA at tt, L 2 for output resistance
 

@@ -14,12 +14,6 @@ port ITAIL in
 port ICG in
 port VCN in
 
-proc units {name count model pins size note} {
-    for {set i 1} {$i <= $count} {incr i} {
-        device ${name}_$i $model $pins $size [expr {$i == 1 ? $note : ""}]
-    }
-}
-
 # UNIT SIZES
 set tail_unit {W 4 L 4 nf 1}
 set load_unit {W 5 L 1 nf 1}
@@ -38,15 +32,15 @@ device M1 nfet_01v8_lvt {D d1 G REF S tail B VSS} {W 40 L 1 nf 4} "gm/Id 26 at 1
 device M2 nfet_01v8_lvt {D d2 G FB S tail B VSS} {W 40 L 1 nf 4} "matched to M1"
 
 section "loads and mirrors"
-units M3 6 pfet_01v8_lvt {D d1 G d1 S VIN B VIN} $load_unit "1 to 6 uA, weak inversion as M6"
-units M5 6 pfet_01v8_lvt {D n7 G d1 S VIN B VIN} $load_unit "1:1 copy of M1 towards M7"
-units M4 6 pfet_01v8_lvt {D d2 G d2 S VIN B VIN} $load_unit "1 to 6 uA"
-units M6 6 pfet_01v8_lvt {D X G d2 S VIN B VIN} $load_unit "Vdsat 0.1 V, for X near VIN at ff hot"
+units M3_ 6 pfet_01v8_lvt {D d1 G d1 S VIN B VIN} $load_unit "1 to 6 uA, weak inversion as M6"
+units M5_ 6 pfet_01v8_lvt {D n7 G d1 S VIN B VIN} $load_unit "1:1 copy of M1 towards M7"
+units M4_ 6 pfet_01v8_lvt {D d2 G d2 S VIN B VIN} $load_unit "1 to 6 uA"
+units M6_ 6 pfet_01v8_lvt {D X G d2 S VIN B VIN} $load_unit "Vdsat 0.1 V, for X near VIN at ff hot"
 
 section "sink at A"
 device M9C nfet_01v8 {D n7 G VCN S a7 B VSS} [concat $cg_unit mult 2] "M9 at its density, holds a7 at A"
-units M7 6 nfet_01v8 {D a7 G n7 S VSS B VSS} $sink_unit "1 to 6 uA"
-units M8 6 nfet_01v8 {D A G n7 S VSS B VSS} $sink_unit "1:1 with M7"
+units M7_ 6 nfet_01v8 {D a7 G n7 S VSS B VSS} $sink_unit "1 to 6 uA"
+units M8_ 6 nfet_01v8 {D A G n7 S VSS B VSS} $sink_unit "1:1 with M7"
 
 section "common-gate device"
 device M9 nfet_01v8 {D X G VCN S A B VSS} [concat $cg_unit mult 42] "21 uA at gm/Id 22, short for fT"
@@ -54,12 +48,12 @@ device CVCN nfet_01v8 {D VSS G VCN S VSS B VSS} {W 20 L 20 nf 1} "3.4 pF, so VCN
 
 section "extra current through M9"
 device M9C2 nfet_01v8 {D ICG G VCN S a10 B VSS} [concat $cg_unit mult 10] "M9 at its density"
-units M10D 4 nfet_01v8 {D a10 G ICG S VSS B VSS} $icg_unit "ICG diode, 5 to 30 uA"
-units M10 16 nfet_01v8 {D A G ICG S VSS B VSS} $icg_unit "20 to 120 uA, 1200 um2 for matching"
+units M10D_ 4 nfet_01v8 {D a10 G ICG S VSS B VSS} $icg_unit "ICG diode, 5 to 30 uA"
+units M10_ 16 nfet_01v8 {D A G ICG S VSS B VSS} $icg_unit "20 to 120 uA, 1200 um2 for matching"
 device M9C3 nfet_01v8 {D p11 G VCN S a12 B VSS} [concat $cg_unit mult 10] "holds M12 at A's level, else M11 runs 3 % high"
-units M12 4 nfet_01v8 {D a12 G ICG S VSS B VSS} $icg_unit "5 to 30 uA into the M11 diode"
-units M11D 6 pfet_01v8_lvt {D p11 G p11 S VIN B VIN} $source_unit "5 to 30 uA"
-units M11 24 pfet_01v8_lvt {D X G p11 S VIN B VIN} $source_unit "20 to 120 uA, L 4 for the stage's gain"
+units M12_ 4 nfet_01v8 {D a12 G ICG S VSS B VSS} $icg_unit "5 to 30 uA into the M11 diode"
+units M11D_ 6 pfet_01v8_lvt {D p11 G p11 S VIN B VIN} $source_unit "5 to 30 uA"
+units M11_ 24 pfet_01v8_lvt {D X G p11 S VIN B VIN} $source_unit "20 to 120 uA, L 4 for the stage's gain"
 
 section "vcn replica"
 # VCN takes a constant current from the bias, so A sits near 0.3 V in low-power mode and about 80 mV
