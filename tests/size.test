@@ -1,10 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# Scratch files go to a folder of this run, never into the work tree.
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dunrail-tests-[pid]]
-file mkdir $scratch
-configure -tmpdir $scratch
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts size.tcl]

@@ -21,7 +21,6 @@ set sink_unit {W 1 L 2 nf 1}
 set cg_unit {W 2 L 0.5 nf 1}
 set icg_unit {W 15 L 5 nf 1}
 set source_unit {W 30 L 4 nf 2}
-set triode_unit {W 1 L 3 nf 1}
 
 section "tail"
 device MT nfet_01v8 {D ITAIL G ITAIL S VSS B VSS} [concat $tail_unit mult 6] "ITAIL diode, 2 to 12 uA"

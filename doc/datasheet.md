@@ -25,9 +25,10 @@ The output is 1.2 V times 0.9 V over REF. The divider taps 0.7449 of VOUT, so wi
 about 0.7 % above 1.2 V and the load pulls it towards and past the nominal value.
 
 MODE scales the bias currents of the first stage by five (tail) and six (common-gate branch), and turns on a
-130 uA sink on VOUT that keeps the pass device's least current up in fast mode. The currents ramp over about
-25 us after MODE changes (block bench `benches/block/bias_tb.sp` at tt: FAST and FASTB edges of 25 to
-29 us), so the loop stays settled through the change. Loads of fast mode should wait for the ramp to end.
+130 uA sink on VOUT that keeps the pass device's least current up in fast mode. FAST and FASTB change over
+25 to 29 us (10 to 90 %, block bench `benches/block/bias_tb.sp` at tt), and the bias's fast gate line moves
+from 5 to 13 us after MODE rises (modeswitch bench at tt), so the currents ramp over about 10 us and the loop
+stays settled through the change. Loads of fast mode should wait for the ramp to end.
 
 With EN low the bias is off, X is pulled to VIN and the output falls to 0 V through the divider. When EN
 rises, the pass gate is let go over about 10 us, so VOUT rises without overshoot (start-up peak in the table).
