@@ -9,7 +9,7 @@ xdivider VOUT FBR VSS dunrail_divider
 xcout VOUT VSS dunrail_cout
 
 * ESTIMATED WIRE LOADS
-* Routes between the cells, estimated from the floorplan until they are drawn.
+* Routes between the drawn core and the schematic cells: estimates from the floorplan, not extracted.
 cwire_x XF VSS 120f
 cwire_fb FBF VSS 30f
 cwire_vout VOUT VSS 400f

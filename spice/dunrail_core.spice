@@ -4,8 +4,4 @@
 xbias VIN VSS EN MODE itail icg vcn IBLEED ENB FAST FASTB dunrail_bias
 xota VIN VSS REF FB X a VOUT itail icg vcn dunrail_ota
 
-* ESTIMATED WIRE LOADS
-* Estimates until the core is drawn, then taken out for the extracted netlist.
-cwire_a a VSS 60f
-cwire_x X VSS 40f
 .ends

@@ -20,7 +20,8 @@ device CEN nfet_01v8 {D VSS G enable S VSS B VSS} {W 20 L 20 nf 1} "3.4 pF, larg
 device MINN nfet_01v8 {D enable G ENB S VSS B VSS} {W 0.42 L 0.15 nf 1} "inverter of ENB, minimum size"
 
 section "fast-mode bleed"
+# IBLEED comes from the fast gate line of the bias and is zero in low-power mode, so the bleed ramps
+# with the first-stage currents. Gated by FAST, it came on late and left X near VIN at no load while
+# the common-gate current rose.
 device MB1 nfet_01v8 {D IBLEED G IBLEED S VSS B VSS} {W 2 L 1 nf 1} "diode for the 10 uA of IBLEED, about 0.78 V of Vgs at tt"
-device MBS nfet_01v8 {D bleed_gate G FAST S IBLEED B VSS} {W 1 L 0.15 nf 1} "connects the mirror gate in fast mode, carries no DC current"
-device MBOFF nfet_01v8 {D bleed_gate G FASTB S VSS B VSS} {W 1 L 0.15 nf 1} "holds the mirror gate at VSS in low-power mode"
-device MB2 nfet_01v8 {D VOUT G bleed_gate S VSS B VSS} {W 26 L 1 nf 13} "thirteen units of MB1 sink 130 uA, for the light-load pole at ff hot; L 1 keeps it flat to VOUT 1.16 V"
+device MB2 nfet_01v8 {D VOUT G IBLEED S VSS B VSS} {W 26 L 1 nf 13} "thirteen units of MB1 sink 130 uA, for the light-load pole at ff hot; L 1 keeps it flat to VOUT 1.16 V"

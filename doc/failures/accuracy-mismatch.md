@@ -17,3 +17,7 @@ Two changes that were tried and taken back:
 
 The divider now taps 0.7449 of VOUT (a short wide unit in its top leg), so the output sits 0.7 % high with
 no load and the load and line errors centre on 1.2 V. The same run then gave 2.68 and 2.85 %.
+
+The divider is a plain three-quarter tap again. The offset hid a stage gain of about 20, and the rows are
+now met through the first stage's gain and matching (note "First stage: too little gain and too much
+mismatch for a plain divider").

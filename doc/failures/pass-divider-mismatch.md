@@ -10,4 +10,4 @@ difference between the two halves, which is about 1.1 mV at 45 um² before the h
 
 We raised each unit to W 2 um and L 91 um (182 um², 15.0 kOhm), with the dummies at the same size. The same
 30 seeds now give 0.53 mV, so 1.6 mV at 3 sigma, and FB's bandwidth from the resistors' own capacitance falls
-from 1.7 GHz to 430 MHz. The ratio was then 0.75 at tt, hh at -40 C and ll at 85 C. A short unit was later added to the top leg, so FB is now 0.7449 of VOUT (`doc/failures/accuracy-mismatch.md`).
+from 1.7 GHz to 430 MHz. The ratio was then 0.75 at tt, hh at -40 C and ll at 85 C. A short unit was later added to the top leg for a 0.7449 tap, and taken out again when the first stage got the gain to do without it.
