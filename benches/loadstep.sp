@@ -1,31 +1,43 @@
 Dunrail load step testbench
 .include ../spice/dunrail.spice
-.param vdd=1.8
+.param vdd=1.8 tmode=5u ten=5u ready=95u
 
 * SOURCES
+* MODE rises at tmode and EN at ten; the step comes ready after the later of the two. By default both
+* rise with the supply, so the bias starts in fast mode.
 vsupply supply 0 pwl(0 0 5u {vdd})
 rsupply supply vin 0.5
 vref refsource 0 0.9
 rref refsource ref 10k
-ven ensource 0 pwl(0 0 5u 0 5.001u {vdd})
+ven ensource 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren ensource en 1k
-vmode modesource 0 pwl(0 0 5u 0 5.001u {vdd})
+vmode modesource 0 pwl(0 0 {tmode} 0 {tmode+1n} {vdd})
 rmode modesource mode 1k
+vtiming timing 0 {max(tmode,ten)+ready}
+rtiming timing 0 1k
 
 * LOAD
-* fast mode, 1 mA, then 9 mA at 100 us with a 100 ns edge, back to 1 mA at 110 us
-iload vout 0 pwl(0 0 20u 0 25u 1m 100u 1m 100.1u 9m 110u 9m 110.1u 1m)
+* 1 mA from 20 us, then 9 mA with a 100 ns edge and back to 1 mA 10 us later
+.param tstep={max(tmode,ten)+ready}
+iload vout 0 pwl(0 0 15u 0 20u 1m {tstep} 1m {tstep+100n} 9m {tstep+10u} 9m {tstep+10.1u} 1m)
 
 xdut vin 0 vout ref en mode dunrail
 
 .control
-save v(vout)
-tran 5n 120u
+op
+let t_end = v(timing) + 20e-6
+save v(vout) v(timing)
+tran 5n $&t_end 0 20n
+let t_step = v(timing)[0]
+let t_before = t_step - 5e-6
+let t_back = t_step + 10e-6
+let t_end = t_step + 20e-6
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
-echo "undershoot_mv undershoot vout.txt 100e-6 110e-6 1" > figures.txt
-echo "settle_ns settle vout.txt 100e-6 110e-6 1" >> figures.txt
-echo "overshoot_mv excursion vout.txt 110e-6 120e-6" >> figures.txt
+echo "before_step_pct regulated vout.txt $&t_before $&t_step 1.2 3" > figures.txt
+echo "undershoot_mv undershoot vout.txt $&t_step $&t_back 1" >> figures.txt
+echo "settle_ns settle vout.txt $&t_step $&t_back 1" >> figures.txt
+echo "overshoot_mv excursion vout.txt $&t_back $&t_end" >> figures.txt
 .endc
 .end

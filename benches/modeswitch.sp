@@ -1,28 +1,32 @@
 Dunrail mode switch testbench
 .include ../spice/dunrail.spice
-.param vdd=1.8
+.param vdd=1.8 rising=1 iload=1m
 
 * SOURCES
+* MODE changes at 40 us. Falling from fast mode, MODE is high from the start, so the bias starts in fast
+* mode.
 vsupply supply 0 pwl(0 0 5u {vdd})
 rsupply supply vin 0.5
 vref refsource 0 0.9
 rref refsource ref 10k
 ven ensource 0 pwl(0 0 5u 0 5.001u {vdd})
 ren ensource en 1k
-vmode modesource 0 pwl(0 0 40u 0 40.001u {vdd})
+vmode modesource 0 pwl(0 0 5u {vdd*(1-rising)} 40u {vdd*(1-rising)} 40.001u {vdd*rising})
 rmode modesource mode 1k
 
 * LOAD
-iload vout 0 pwl(0 0 20u 0 25u 1m)
+iload vout 0 pwl(0 0 20u 0 25u {iload})
 
 xdut vin 0 vout ref en mode dunrail
 
 .control
 save v(vout)
-tran 10n 140u
+tran 20n 600u
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
-echo "dv_mv excursion vout.txt 40e-6 140e-6" > figures.txt
+echo "before_edge_pct regulated vout.txt 35e-6 40e-6 1.2 3" > figures.txt
+echo "dv_mv excursion vout.txt 40e-6 600e-6" >> figures.txt
+echo "outside_ns outside vout.txt 40e-6 600e-6 1.2 3" >> figures.txt
 .endc
 .end

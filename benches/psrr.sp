@@ -25,12 +25,13 @@ print vout_op
 if (vout_op < 1.1) | (vout_op > 1.3)
   echo "Error: the operating point does not regulate, so the AC run means nothing"
 end
-ac dec 20 1k 100meg
+ac dec 40 1k 100meg
 let rejection = -db(v(vout)/v(supply))
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.txt rejection
 meas ac psrr_100k_db find rejection at=100k
 meas ac psrr_1m_db find rejection at=1meg
+meas ac psrr_least_db min rejection from=100k to=10meg
 .endc
 .end

@@ -14,15 +14,18 @@ rmode modesource mode 1k
 
 xdut vin 0 vout ref en mode dunrail
 
+* The current is taken only where VOUT is within 3% of 1.2 V over the whole sample, because a bias
+* that never started draws little and would pass.
 .control
 save i(vsupply) v(vout)
-tran 20n 160u
-meas tran supply_lp avg i(vsupply) from=50u to=60u
-meas tran supply_fast avg i(vsupply) from=150u to=160u
-meas tran vout_lp avg v(vout) from=50u to=60u
-meas tran vout_fast avg v(vout) from=150u to=160u
-let iq_lp_ua = -supply_lp * 1e6
-let iq_fast_ua = -supply_fast * 1e6
-print iq_lp_ua iq_fast_ua
+tran 20n 460u
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt i(vsupply)
+wrdata vout.txt v(vout)
+echo "vout_lp_pct regulated vout.txt 50e-6 60e-6 1.2 3" > figures.txt
+echo "vout_fast_pct regulated vout.txt 450e-6 460e-6 1.2 3" >> figures.txt
+echo "iq_lp_ua mean supply.txt 50e-6 60e-6 -1e6" >> figures.txt
+echo "iq_fast_ua mean supply.txt 450e-6 460e-6 -1e6" >> figures.txt
 .endc
 .end

@@ -3,25 +3,27 @@ Dunrail regulation testbench
 .param vdd=1.8
 
 * SOURCES
+* Low-power mode first. EN then drops for 2 us while MODE rises, so the regulator restarts in fast mode
+* (the mode is taken at once while disabled) and is measured after its 40 us ready time. A MODE edge while
+* running would take 400 us to be ready and triple the run.
 vsupply supply 0 pwl(0 0 5u {vdd})
 rsupply supply vin 0.5
 vref refsource 0 0.9
 rref refsource ref 10k
-ven ensource 0 pwl(0 0 5u 0 5.001u {vdd})
+ven ensource 0 pwl(0 0 5u 0 5.001u {vdd} 101u {vdd} 101.001u 0 103u 0 103.001u {vdd})
 ren ensource en 1k
-vmode modesource 0 pwl(0 0 100u 0 100.001u {vdd})
+vmode modesource 0 pwl(0 0 102u 0 102.001u {vdd})
 rmode modesource mode 1k
 
 * LOAD
 * low-power mode 0, 10 uA, 0.1 mA, 1 mA; fast mode 1 mA, 10 mA, 0.1 mA, 0; edges of 1 us
-* The mode edge takes tens of us, so fast mode is first measured 60 us after MODE rises.
 iload vout 0 pwl(0 0 40u 0 41u 10u 60u 10u 61u 0.1m 80u 0.1m 81u 1m 160u 1m 161u 10m 180u 10m 181u 0.1m 200u 0.1m 201u 0)
 
 xdut vin 0 vout ref en mode dunrail
 
 .control
 save v(vout)
-tran 20n 220u
+tran 20n 220u 0 200n
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)

@@ -9,23 +9,23 @@ vref refsource 0 0.9
 rref refsource ref 10k
 ven ensource 0 pwl(0 0 20u 0 20.001u {vdd})
 ren ensource en 1k
-vmode modesource 0 pwl(0 0 140u 0 140.001u {vdd} 280u {vdd} 280.001u 0)
+vmode modesource 0 pwl(0 0 140u 0 140.001u {vdd} 680u {vdd} 680.001u 0)
 rmode modesource mode 1k
 
 * LOAD
 * 10 uA, 1 mA in low-power mode, then fast mode at 1 mA, 10 mA and 0.1 mA, then low-power at 0.1 mA.
-* Each mode edge is given 60 us.
-iload vout 0 pwl(0 0 20u 0 20.1u 10u 80u 10u 80.1u 1m 200u 1m 200.1u 10m 240u 10m 240.1u 0.1m)
+* Each mode edge is given 400 us, the ready time of fast mode.
+iload vout 0 pwl(0 0 20u 0 20.1u 10u 80u 10u 80.1u 1m 600u 1m 600.1u 10m 640u 10m 640.1u 0.1m)
 
 xdut vin 0 vout ref en mode dunrail
 
 .control
 save v(vout)
-tran 20n 350u
+tran 20n 1090u
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
 echo "start_us band vout.txt 20e-6 80e-6 1.2 3" > figures.txt
-echo "vout_dev_pct worst vout.txt 1.2 70e-6 80e-6 130e-6 140e-6 190e-6 200e-6 230e-6 240e-6 270e-6 280e-6 340e-6 350e-6" >> figures.txt
+echo "vout_dev_pct worst vout.txt 1.2 70e-6 80e-6 130e-6 140e-6 590e-6 600e-6 630e-6 640e-6 670e-6 680e-6 1080e-6 1090e-6" >> figures.txt
 .endc
 .end

@@ -114,10 +114,10 @@ proc measure::interpolate {times values t} {
     return [lindex $values 0]
 }
 
-# Time-weighted mean over [start, stop], because ngspice steps are uneven.
-proc measure::mean {times values start stop} {
+# The points of [start, stop], with both ends interpolated; NAME goes into the error.
+proc measure::span {times values start stop {name ""}} {
     if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
-        error "window $start to $stop is outside the record"
+        error "window $start to $stop is outside the record[expr {$name eq "" ? "" : " of $name"}]"
     }
     set ts [list $start]
     set vs [list [interpolate $times $values $start]]
@@ -129,6 +129,12 @@ proc measure::mean {times values start stop} {
     }
     lappend ts $stop
     lappend vs [interpolate $times $values $stop]
+    return [list $ts $vs]
+}
+
+# Time-weighted mean over [start, stop], because ngspice steps are uneven.
+proc measure::mean {times values start stop} {
+    lassign [span $times $values $start $stop] ts vs
     set area 0.0
     for {set i 1} {$i < [llength $ts]} {incr i} {
         set area [expr {$area + 0.5 * ([lindex $vs $i] + [lindex $vs $i-1]) * ([lindex $ts $i] - [lindex $ts $i-1])}]
@@ -427,6 +433,51 @@ proc measure::step {path t0 t1 tolerance} {
     return [dict create settle_ns [expr {($entry - $t0) * 1e9}] undershoot_mv [expr {($start - $lowest) * 1e3}]]
 }
 
+# total time between T0 and T1 spent outside TARGET +- TOL_PCT, in ns
+proc measure::outside {path t0 t1 target tolerance} {
+    lassign [read_signal $path] times values
+    lassign [span $times $values $t0 $t1 [file tail $path]] ts vs
+    set low [expr {$target * (1 - $tolerance / 100.0)}]
+    set high [expr {$target * (1 + $tolerance / 100.0)}]
+
+    # each step counts in the share that lies beyond a band edge
+    set total 0.0
+    for {set i 1} {$i < [llength $ts]} {incr i} {
+        set ta [lindex $ts $i-1]
+        set tb [lindex $ts $i]
+        set va [lindex $vs $i-1]
+        set vb [lindex $vs $i]
+        foreach edge [list $low $high] sign {-1 1} {
+            set da [expr {$sign * ($va - $edge)}]
+            set db [expr {$sign * ($vb - $edge)}]
+            if {$da > 0 && $db > 0} {
+                set total [expr {$total + $tb - $ta}]
+            } elseif {$da > 0 || $db > 0} {
+                set total [expr {$total + ($tb - $ta) * max($da, $db) / abs($db - $da)}]
+            }
+        }
+    }
+    return [expr {$total * 1e9}]
+}
+
+# largest deviation from TARGET between T0 and T1, in %; a bench whose output is not regulated
+# there measured nothing, so it fails
+proc measure::regulated {path t0 t1 target tolerance} {
+    lassign [read_signal $path] times values
+    lassign [span $times $values $t0 $t1 [file tail $path]] - inside
+    if {$target == 0} {
+        error "the target must not be zero"
+    }
+    set worst 0.0
+    foreach v $inside {
+        set worst [expr {max($worst, abs($v - $target) / abs($target) * 100.0)}]
+    }
+    if {$worst > $tolerance} {
+        error "[file tail $path] is [format %.2f $worst] % off $target between $t0 and $t1, outside $tolerance %, so the output does not regulate"
+    }
+    return $worst
+}
+
 proc measure::figures {folder} {
     set path [file join $folder figures.txt]
     if {![file readable $path]} {
@@ -468,9 +519,22 @@ proc measure::figures {folder} {
                 if {[llength $numbers] != 2} {error "figures.txt:$number: excursion FILE T0 T1"}
                 set value [excursion $file {*}$numbers]
             }
+            regulated {
+                if {[llength $numbers] != 4} {error "figures.txt:$number: regulated FILE T0 T1 TARGET TOL_PCT"}
+                set value [regulated $file {*}$numbers]
+            }
+            mean {
+                if {[llength $numbers] != 3} {error "figures.txt:$number: mean FILE T0 T1 SCALE"}
+                lassign [read_signal $file] times values
+                set value [expr {[mean $times $values {*}[lrange $numbers 0 1]] * [lindex $numbers 2]}]
+            }
             band {
                 if {[llength $numbers] != 4} {error "figures.txt:$number: band FILE T0 T1 TARGET TOL_PCT"}
                 set value [band $file {*}$numbers]
+            }
+            outside {
+                if {[llength $numbers] != 4} {error "figures.txt:$number: outside FILE T0 T1 TARGET TOL_PCT"}
+                set value [outside $file {*}$numbers]
             }
             settle - undershoot {
                 if {[llength $numbers] != 3} {error "figures.txt:$number: $kind FILE T0 T1 TOL_PCT"}

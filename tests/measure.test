@@ -448,6 +448,19 @@ test figures-4 {band fails when the signal ends outside it} -body {
     set message
 } -match glob -result {*ends outside*}
 
+test figures-7 {time outside the band, below it and above it} -body {
+    set folder [figure_folder {
+        "low_ns outside vout.txt 9e-6 29e-6 1.2 3"
+        "both_ns outside vout.txt 9e-6 35e-6 1.2 2"
+    }]
+    dip_signal $folder
+    lassign [measure::figures $folder] values order
+    # The dip starts at the 10.01 us sample. 3 %: 0.05 exp(-t/1us) > 36 mV until 10 us + ln(50/36) us, so
+    # 318.5 ns after that sample, plus 2.7 ns of the edge step before it. 2 %: below for 724 + 5.2 ns,
+    # above from the 30.01 us sample to the end, 4990 + 2 ns.
+    list [format %.0f [dict get $values low_ns]] [format %.0f [dict get $values both_ns]]
+} -result {321 5721}
+
 test figures-5 {garbled, unknown and missing inputs fail} -body {
     set results {}
     foreach lines {
@@ -477,6 +490,226 @@ test figures-6 {the command line prints one line a figure} -body {
     run figures $folder
 } -result {0 {dip_mv = 49.5025}}
 
+# BENCHES THAT MUST REGULATE
+# Each case reads the figure lines that the bench's deck writes, so the deck's own windows are tested.
+# A bench whose output is not regulated where it measures must give no figure at all.
+
+proc deck_lines {bench {values {}}} {
+    set channel [open [file join $::root benches $bench.sp]]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach {- line} [regexp -all -inline -line {^echo "([^"]*)" >>? figures\.txt$} $text] {
+        lappend lines [string map $values $line]
+    }
+    return $lines
+}
+
+# samples every STEP between corners {t v t v ...}, linear in between
+proc piecewise {folder name corners step} {
+    set times {}
+    set values {}
+    set stop [lindex $corners end-1]
+    for {set k 0} {$k * $step <= $stop * (1 + 1e-12)} {incr k} {
+        set t [expr {$k * $step}]
+        set v [lindex $corners end]
+        foreach {ta va} [lrange $corners 0 end-2] {tb vb} [lrange $corners 2 end] {
+            if {$tb eq ""} {
+                break
+            }
+            if {$t >= $ta && $t <= $tb} {
+                set v [expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $vb}]
+                break
+            }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    set path [write_signal $name.$folder $times $values]
+    file copy -force $path [file join [temporaryDirectory] $folder $name]
+    lappend ::written [file join [temporaryDirectory] $folder $name]
+}
+
+proc bench_folder {lines} {
+    set folder [file join [temporaryDirectory] bench_case]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder figures.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+proc bench_result {folder} {
+    if {[catch {measure::figures $folder} result]} {
+        return [list fails $result]
+    }
+    lassign $result values order
+    set text {}
+    foreach name $order {
+        lappend text $name [format %.2f [dict get $values $name]]
+    }
+    return $text
+}
+
+test regulated-1 {largest deviation in the window, above or below the target} -body {
+    set folder [bench_folder {"high_pct regulated vout.txt 10e-6 20e-6 1.2 3" "low_pct regulated vout.txt 30e-6 40e-6 1.2 3"}]
+    piecewise bench_case vout.txt {0 1.2 15e-6 1.224 25e-6 1.2 35e-6 1.17 40e-6 1.2} 0.1e-6
+    bench_result $folder
+} -result {high_pct 2.00 low_pct 2.50}
+
+test regulated-2 {outside the band on either side, or by a factor of two, fails} -body {
+    set results {}
+    foreach level {1.245 1.155 0.6 2.4} {
+        set folder [bench_folder {"pct regulated vout.txt 10e-6 20e-6 1.2 3"}]
+        piecewise bench_case vout.txt [list 0 1.2 15e-6 $level 25e-6 1.2] 0.1e-6
+        lappend results [lindex [bench_result $folder] 0]
+    }
+    set results
+} -result {fails fails fails fails}
+
+test regulated-3 {a window outside the record or a zero target fails} -body {
+    set results {}
+    foreach line {"pct regulated vout.txt 10e-6 30e-6 1.2 3" "pct regulated vout.txt 10e-6 20e-6 0 3" "pct regulated vout.txt 10e-6 20e-6 1.2"} {
+        set folder [bench_folder [list $line]]
+        piecewise bench_case vout.txt {0 1.2 25e-6 1.2} 0.1e-6
+        lappend results [lindex [bench_result $folder] 0]
+    }
+    set results
+} -result {fails fails fails}
+
+test regulated-4 {a garbled record or a missing one fails} -body {
+    set folder [bench_folder {"pct regulated vout.txt 1e-9 3e-9 1.2 3"}]
+    set first [lindex [bench_result $folder] 0]
+    file copy -force [file join $cases garbled_signal.txt] [file join $folder vout.txt]
+    list $first [lindex [bench_result $folder] 0]
+} -result {fails fails}
+
+test regulated-5 {the larger of two excursions in one window, in either order} -body {
+    set results {}
+    foreach corners {
+        {0 1.2 12e-6 1.2 13e-6 1.224 14e-6 1.2 16e-6 1.2 17e-6 1.17 18e-6 1.2 25e-6 1.2}
+        {0 1.2 12e-6 1.2 13e-6 1.17 14e-6 1.2 16e-6 1.2 17e-6 1.224 18e-6 1.2 25e-6 1.2}
+    } {
+        set folder [bench_folder {"pct regulated vout.txt 10e-6 20e-6 1.2 3"}]
+        piecewise bench_case vout.txt $corners 0.1e-6
+        lappend results {*}[bench_result $folder]
+    }
+    set results
+} -result {pct 2.50 pct 2.50}
+
+# QUIESCENT
+# Low-power from 0 to 100 us at 63.6 uA and fast from 100 us at 386.4 uA (the supply current is negative).
+
+proc quiescent_case {lp_vout fast_vout} {
+    set folder [bench_folder [deck_lines quiescent]]
+    piecewise bench_case vout.txt [list 0 0 10e-6 $lp_vout 100e-6 $lp_vout 110e-6 $fast_vout 460e-6 $fast_vout] 0.1e-6
+    piecewise bench_case supply.txt {0 0 10e-6 -63.6e-6 100e-6 -63.6e-6 110e-6 -386.4e-6 460e-6 -386.4e-6} 0.1e-6
+    bench_result $folder
+}
+
+test quiescent-1 {both currents of a regulating run} -body {
+    quiescent_case 1.19 1.21
+} -result {vout_lp_pct 0.83 vout_fast_pct 0.83 iq_lp_ua 63.60 iq_fast_ua 386.40}
+
+test quiescent-2 {no figure when the bias never started} -body {
+    lindex [quiescent_case 0.0 0.0] 0
+} -result fails
+
+test quiescent-3 {no figure when either mode is off, in both orders} -body {
+    list [lindex [quiescent_case 1.2 1.5] 0] [lindex [quiescent_case 1.5 1.2] 0]
+} -result {fails fails}
+
+# LOAD STEP
+# 1.2 V until the edge at 100 us, a 60 mV dip that recovers linearly by 100.5 us, 1.2 V after.
+
+proc loadstep_case {before} {
+    set folder [bench_folder [deck_lines loadstep {$&t_before 95e-6 $&t_step 100e-6 $&t_back 110e-6 $&t_end 120e-6}]]
+    piecewise bench_case vout.txt [list 0 0 20e-6 $before 100e-6 $before 100.1e-6 [expr {$before - 0.06}] 100.5e-6 1.2 120e-6 1.2] 5e-9
+    bench_result $folder
+}
+
+test loadstep-1 {undershoot of a regulating run} -body {
+    lrange [loadstep_case 1.2] 0 3
+} -result {before_step_pct 0.00 undershoot_mv 60.00}
+
+test loadstep-2 {no figure when the loop is stuck before the step, high or low} -body {
+    list [lindex [loadstep_case 1.55] 0] [lindex [loadstep_case 1.0] 0]
+} -result {fails fails}
+
+# MODE SWITCH
+
+proc modeswitch_case {before} {
+    set folder [bench_folder [deck_lines modeswitch]]
+    piecewise bench_case vout.txt [list 0 0 20e-6 $before 40e-6 $before 45e-6 [expr {$before + 0.03}] 60e-6 $before 600e-6 $before] 10e-9
+    bench_result $folder
+}
+
+test modeswitch-1 {excursion of a regulating run} -body {
+    modeswitch_case 1.2
+} -result {before_edge_pct 0.00 dv_mv 30.00 outside_ns 0.00}
+
+test modeswitch-2 {no figure when VOUT sits at the supply before the edge} -body {
+    lindex [modeswitch_case 1.8] 0
+} -result fails
+
+test modeswitch-3 {no figure when VOUT sits low before the edge, or 4 % off in either direction} -body {
+    list [lindex [modeswitch_case 0.6] 0] [lindex [modeswitch_case 1.152] 0] [lindex [modeswitch_case 1.248] 0]
+} -result {fails fails fails}
+
+# CORE START-UP
+# Running cores draw 40 uA in low-power and 100 uA in fast mode. Each ramped current rises from 1 uA at its
+# start to FINAL as FINAL - (FINAL - 1 uA) exp(-(t - start)/1 us). The 10 % band is entered
+# ln((FINAL - 1 uA)/(0.1 FINAL)) after the start: 2.277 us for 40 uA, 2.293 us for 100 uA. T95 is 1.095 us
+# for the 100 ns ramps and 96 us for the 100 us ramps.
+
+proc startup_record {folder name start final} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 1500} {incr k} {
+        set t [expr {$k * 1e-7}]
+        set x [expr {($t - $start) / 1e-6}]
+        set i [expr {$x < 0 ? 1e-6 : $final - ($final - 1e-6) * exp(-$x)}]
+        lappend times $t
+        lappend values [expr {-$i}]
+    }
+    set path [write_signal $name.$folder $times $values]
+    file copy -force $path [file join [temporaryDirectory] $folder $name]
+    lappend ::written [file join [temporaryDirectory] $folder $name]
+}
+
+proc startup_case {fast slow fast_hi slow_hi {fast_hi_start 2e-6}} {
+    set folder [bench_folder [deck_lines core_startup {$&low_hi 90e-6 $&high_hi 110e-6 $&low 36e-6 $&high 44e-6}]]
+    startup_record bench_case core_fast.txt 2e-6 $fast
+    startup_record bench_case core_slow.txt 97e-6 $slow
+    startup_record bench_case core_fast_hi.txt $fast_hi_start $fast_hi
+    startup_record bench_case core_slow_hi.txt 97e-6 $slow_hi
+    bench_result $folder
+}
+
+# 1.095 us + 2.277 us, 96 us + 3.277 us, and the same for 100 uA
+test core_startup-1 {the later of four ramps is the slow ramp in fast mode} -body {
+    startup_case 40e-6 40e-6 100e-6 100e-6
+} -result {fast_us 3.18 slow_us 3.28 fast_hi_us 3.20 slow_hi_us 3.29 start_us 3.29}
+
+# the fast-mode 100 ns ramp starting at 5 us: 3.905 us + 2.293 us
+test core_startup-4 {the later of four ramps is the fast ramp in fast mode} -body {
+    startup_case 40e-6 40e-6 100e-6 100e-6 5e-6
+} -result {fast_us 3.18 slow_us 3.28 fast_hi_us 6.20 slow_hi_us 3.29 start_us 6.20}
+
+test core_startup-2 {a core 15 % low, inside the old 20 % band, gives no figure in either mode} -body {
+    list [lindex [startup_case 34e-6 40e-6 100e-6 100e-6] 0] [lindex [startup_case 40e-6 40e-6 100e-6 85e-6] 0]
+} -result {fails fails}
+
+test core_startup-3 {a core that starts in low-power mode but not in fast mode gives no figure} -body {
+    lindex [startup_case 40e-6 40e-6 1e-6 100e-6] 0
+} -result fails
+
+test core_startup-5 {a core that stays off after either ramp in low-power mode gives no figure} -body {
+    list [lindex [startup_case 1e-6 40e-6 100e-6 100e-6] 0] [lindex [startup_case 40e-6 1e-6 100e-6 100e-6] 0]
+} -result {fails fails}
+
+file delete -force [file join [temporaryDirectory] bench_case]
 file delete {*}[lsort -unique $written]
 file delete -force [file join [temporaryDirectory] figures_case]
 cleanupTests
