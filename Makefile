@@ -1,11 +1,12 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := dunrail_bias dunrail_ota dunrail_pass dunrail_divider dunrail_cout
 BUILD := build/netlist
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics check-schematics sim test tcltest signoff blocks size plots clean
+.PHONY: all netlist layout layout-plot schematics check-schematics sim test tcltest signoff blocks size plots crossings clean
 
 all: netlist
 
@@ -21,6 +22,23 @@ $(BUILD)/%.spice: xschem/%.sch
 
 $(BUILD)/dunrail_core.spice: spice/dunrail_core.spice $(BUILD)/dunrail_bias.spice $(BUILD)/dunrail_ota.spice
 	cat $^ > $@
+
+# LAYOUT
+# The core is drawn by its Magic script; the GDS and the generated device cells go to build/layout.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dunrail_core.gds
+
+build/layout/dunrail_core.gds: layout/dunrail_core.tcl
+	rm -rf build/layout
+	@mkdir -p build
+	$(MAGIC) layout/dunrail_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q '^dunrail_core:' build/layout.log || { tail -20 build/layout.log; exit 1; }
+	@test -s $@
+
+# The datasheet's picture of the core, from the GDS
+layout-plot: build/layout/dunrail_core.gds
+	$(PYTHON_EXE) scripts/layout_plot.py $< doc/plots/layout.png 900
 
 # SCHEMATICS
 # The .sch files are generated from the device lists beside them and committed.
@@ -47,11 +65,40 @@ plots:
 blocks: netlist
 	for bench in benches/block/*_tb.sp; do SPICE_USERINIT_DIR=benches/block ngspice -b $$bench || exit 1; done
 
+# CROSSINGS
+# Once before the corners are closed, never in CI: the shortest bench of each block at the crossings of the
+# ranges, judged by the locked rows. Each entry is CORNER:VIN:TEMP. A missed row or a run that gives no value
+# makes the target fail after every run is done; build/crossings/ keeps the logs and CROSSINGS_OUT the runs.
+CROSSINGS_OUT ?= build/signoff/crossings
+CROSSINGS_JOBS ?= 2
+CROSSINGS := ss_hot_low:1.5:85 ss_hot_high:1.98:85 ff_cold_low:1.5:-40 ff_cold_high:1.98:-40 \
+             ff_hot_low:1.5:85 ss_cold_rc_low:1.5:-40 ff_hot_rc_high:1.98:85
+empty :=
+space := $(empty) $(empty)
+comma := ,
+CROSSING_CORNERS = $(subst $(space),$(comma),$(strip $(foreach entry,$(CROSSINGS),$(word 1,$(subst :, ,$(entry))))))
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@status=0; \
+	run() { name=$$1; shift; echo "signoff sim benches/crossings.toml $$* -j $(CROSSINGS_JOBS)" | tee build/crossings/$$name.log; \
+	  signoff sim benches/crossings.toml "$$@" -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$name 2>&1 | tee -a build/crossings/$$name.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; }; \
+	run core_startup core_startup --corner $(CROSSING_CORNERS); \
+	run psrr psrr --corner $(CROSSING_CORNERS); \
+	run stability_fast stability --corner $(CROSSING_CORNERS) --at fast=1 --at iload=10m; \
+	run stability_lp stability --corner $(CROSSING_CORNERS) --at fast=0 --at iload=1m; \
+	for entry in $(CROSSINGS); do \
+	  set -- $$(echo $$entry | tr : ' '); \
+	  run regulation_$$1 regulation --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0; \
+	done; \
+	exit $$status
+
 # TESTS
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || true
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -4,9 +4,10 @@ Design review
 The plan of Dunrail was reviewed twice before and during the first cut. The first review worked concrete
 cases through the plan by hand and checked two threshold figures with a DC sweep of single devices. The
 second review read the plan and the specification only and simulated nothing. Each case that held is listed
-below with the fix we took and the row or run that covers it. Results are from the whole
-``signoff run signoff/dunrail.toml`` of 2026-12-25, the run that ``make test`` and CI make, and every figure
-is a schematic figure.
+below with the fix we took and the row or run that covers it. The results of these two reviews are from the
+whole ``signoff run signoff/dunrail.toml`` made before any block was drawn, and every figure in them is a
+schematic figure. A third review read the design as built and reran its worst cases; its findings and
+their results on the drawn core close this document.
 
 First review
 ------------
@@ -125,3 +126,90 @@ Second review
      - As DR-3: nothing in the first stage switches, and M10 and M11 derive from one ramped reference.
        The remaining error is the delay of the p11 line against M10's, which the slow ramp keeps small.
      - ``mode_switch``: 40.2 mV, met
+
+Review of the design as built
+-----------------------------
+
+The design as built was read, and its worst cases rerun, by one reviewer who had no part in it: 30 seeds at
+the corners and temperature ends, mode and enable sequences, extra capacitance at A, and the crossings.
+DR-16 comes from the supply-rejection curve of the same run. The results are from the whole
+``signoff run signoff/dunrail.toml`` and ``signoff run signoff/dunrail_core.toml`` of 2026-12-25 that made
+the README's results table. In those runs the core is extracted from its layout (capacitance only), and
+the pass device, divider and output capacitor are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, result
+   * - DR-11
+     - The accuracy row fails once mismatch is drawn away from tt: -3.99 % at ss_cold in fast mode at
+       10 mA on the worst seed. The divider carried a design offset (a 0.7449 tap), and A sat 11 mV above
+       the saturation of M8 at ss_cold in fast mode.
+     - serious
+     - The divider is a plain three-quarter tap of four equal units. The accuracy comes from the stage's
+       gain and matching: the M11 family in strong inversion at L 12, mirror loads at L 2, ICG units of
+       W 30 L 8, bias reference units of 8 um2, and ten replica resistor units that keep A 50 mV above the
+       saturation of M8 and M10 on every seed at ss_cold. The common-gate-to-tail ratio went up, not down,
+       because a lower ratio cost more phase margin than it gave accuracy.
+     - ``vout_lp_mismatch``: 2.20 %, ``vout_fast_mismatch``: 2.04 %, both at ff_hot and 1.98 V, every
+       corner under the 2.5 % target (1.75 and 1.60 % at ss_cold). A schematic run of 30 seeds at ss_cold
+       and 1.5 V, whose seeds draw different values because its netlist differs, gave 3.10 % on one seed,
+       so the margin is thinner than the 2.5 % suggests (see the note on first-stage gain and matching).
+   * - DR-12
+     - Fast to low-power at 1 mA dipped 66 to 74 mV, outside the 3 % band for about 3 us. Low-power to
+       fast with no load peaked at +5.9 % at ff_hot.
+     - serious
+     - Both mode edges are slow and shaped: FAST and FASTB ramp from starved sources into MOS
+       capacitors, vf leaves vb slowly when fast mode ends, and M10 takes ICG through one resistor unit
+       (RD10), so a change of ICG reaches A and X together.
+     - Project rows at every corner: ``mode_fall_1m`` 19.7 mV, ``mode_fall_100u`` 21.9 mV,
+       ``mode_rise_noload`` 23.2 mV, all at ff_hot; ``mode_rise_noload_band`` 272 ns outside 3 % at ff_hot,
+       none elsewhere. ``mode_switch``: 18.4 mV, met
+   * - DR-13
+     - FAST's edge took 22 us, the load-step bench waited 95 us, and EN low reset the mode, so every
+       enable with MODE high started on low-power bias. A step shortly after MODE or EN gave up to 117 mV
+       and 25 us to settle.
+     - serious
+     - While EN is low, and while the reference starts, FAST and FASTB take the level of MODE at once, so
+       an enable with MODE high starts in fast mode. A change of MODE while running keeps its slow edges.
+       The datasheet gives the fast-mode ready time: 400 us after MODE rises and 40 us after EN rises
+       with MODE high. The bias currents reach 90 % of their fast-mode value 136 us after MODE at tt and
+       291 us at ss_cold.
+     - Project rows at every corner, the 1 to 9 mA step at the ready time: after MODE 77.8 mV and 240 ns,
+       after EN 77.8 mV and 240 ns (worst of the corners), met
+   * - DR-14
+     - quiescent read the supply current without checking VOUT, loadstep and modeswitch did not check
+       VOUT before the edge, and core_startup accepted 20 % around a running core and started only in
+       low-power mode.
+     - moderate
+     - Each of these benches voids its run unless VOUT regulates before the edge or at the sample.
+       core_startup uses the row's 10 % band, starts in both modes, reads the core's own current (its REF
+       and FB come from 0.9 V, not from the core's supply) and loads X with the kit's pass device, so the
+       same deck serves the drawn core alone.
+     - The measurement code's tests hold a non-regulating case for each bench (tcltest, run by
+       ``make test``); ``bias_startup``: 19.69 us at ss_cold on the drawn core, met
+   * - DR-15
+     - Thin margins for layout: 45.9 deg at ss_cold in low-power mode, 10.8 mV of output per uA of error
+       at X, Cc's bottom plate on A.
+     - moderate
+     - Cc's bottom plate is on VOUT. M10, M10D and M12, and M11 and M11D, are each one common-centroid
+       array on one source strap. Fast-mode quiescent current is 379 uA and the mode switch 18.4 mV. The
+       50 deg target on the schematic was missed at three points (49.2 deg at best) after the attempts in
+       the note on the phase-margin target.
+     - ``pm_fast``: 46.9 deg at ff_hot, 0.1 mA; ``pm_lp``: 49.2 deg at ff_hot, 10 uA; both met on the
+       extracted core, but under the 50 deg target, which stays in ``signoff/pending``
+   * - DR-16
+     - Rejection fell below 0 dB from about 1.5 to 4 MHz at tt and ff_hot. The bias line ng took supply
+       ripple through the start-up pull-ups, and the ICG swing reached A through M10 earlier than it
+       reached X through M12, p11 and M11, so Cc integrated the difference.
+     - moderate
+     - MOS capacitors hold ng to VSS and vb to VIN, and RD10 delays M10's gates as the p11 line delays
+       M11's. The 1 MHz stretch row had three recorded attempts.
+     - ``psrr_least`` (project): 9.7 dB at ss_cold, met; ``psrr_100k``: 29.2 dB at ss_cold, met;
+       ``psrr_1m_stretch``: 9.9 dB at ss_cold, 13.6 dB at tt and 16.2 dB at ff_hot, missed
+

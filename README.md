@@ -24,68 +24,104 @@ so Cc never loads X.
 | dunrail_pass | xschem | VIN VSS X VOUT IBLEED ENB FAST FASTB |
 | dunrail_divider | xschem | VOUT FB VSS |
 | dunrail_cout | xschem | VOUT VSS |
-| dunrail_core | SPICE | VIN VSS REF FB X VOUT EN MODE IBLEED ENB FAST FASTB |
+| dunrail_core | SPICE, drawn in Magic | VIN VSS REF FB X VOUT EN MODE IBLEED ENB FAST FASTB |
 | dunrail | SPICE | VIN VSS VOUT REF EN MODE |
 
-The first stage differs from the plan in three ways, each with a note in `doc/failures/`:
-- Nothing in it switches. Its mirrors are fixed and MODE scales only the bias currents, so it takes no FAST
-  or FASTB. Switched fingers gave 599 mV of disturbance at the mode change.
+The first stage and bias differ from the plan in these ways, each with a note in `doc/failures/`:
+- Nothing in the first stage switches. Its mirrors are fixed and MODE scales only the bias currents, so it
+  takes no FAST or FASTB. Switched fingers gave 599 mV of disturbance at the mode change.
 - VCN is fed a constant 2.5 uA from the bias (IREP) into a replica of M9 on a res_high_po bottom, so A sits
-  near 0.3 V in low-power mode and near 0.2 V in fast mode.
-- A is a port, so that its estimated wire load sits in `dunrail_core` with the others.
+  near 0.3 V in low-power mode and about 60 mV lower in fast mode.
+- M10 takes ICG through one resistor unit (RD10), so a change of ICG reaches A as late as it reaches X
+  through M12, the p11 line and M11. Supply ripple on ICG then no longer integrates on Cc.
+- The accuracy comes from the stage's gain and matching, with a plain three-quarter divider: the M11 family
+  runs in strong inversion at L 12, and the common-gate current is 30 uA in low-power mode and 130 uA in
+  fast mode.
+- MODE changes the bias over slow, shaped edges, so fast mode is ready 400 us after MODE rises. While EN is
+  low, and while the reference starts, the bias takes the level of MODE at once, so an enable with MODE
+  high is ready for fast-mode loads 40 us after EN rises.
+- MOS capacitors hold the bias reference line ng to VSS and the output mirrors' gate line vb to VIN, so
+  supply ripple does not modulate the bias currents.
+- A is a port of `dunrail_ota`, brought out to the core's level, so that benches can probe it.
+
+EN and MODE are decoded by transistors inside the bias, which is drawn with the core. There is no clocked
+logic, so no digital flow is run.
 
 `dunrail_loop` in `spice/dunrail.spice` is the top with both sides of X and FB brought out; `dunrail` closes
 them, and the stability bench breaks them.
 
 ## Results
 
-Schematic figures from the whole `signoff run signoff/dunrail.toml` of 2026-12-25, worst over the corners
-tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), and over
-VIN 1.5 and 1.98 V and -40 and 85 C where the row asks for it. The mismatch rows take 30 fixed seeds at each
-input limit at tt. No block is drawn yet, so nothing here is extracted.
+The core (bias, first stage and Cc) is drawn in Magic by `layout/dunrail_core.tcl` and passes Magic's and
+KLayout's DRC and netgen's LVS through the sign-off. Every bench of both configurations runs its
+capacitance-only extraction; the pass cell, the divider and the output capacitor stay schematic, with
+estimated wire loads on the nets between them and the core. The corners are tt (1.8 V, 27 C), ss_cold
+(1.5 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), and each row adds the input limits and
+temperature ends that it asks for. The mismatch rows take 30 fixed seeds at each corner and input limit.
 
-| Row | Figure (bench) | Limit | Worst, schematic | Where |
-|---|---|---|---|---|
-| function_tt | vout_dev_pct (system) | at most 3 % | 1.22 % | tt |
-| function | vout_dev_pct (system) | at most 3 % | 1.97 % | ff_hot |
-| startup | start_us (system) | at most 50 us | 9.05 us | ss_cold |
-| bias_startup | start_us (core_startup) | at most 20 us | 3.90 us | ff_hot |
-| vout_lp | lp_dev_pct (regulation) | at most 3 % | 2.62 % | ss_cold, 85 C, 1.98 V |
-| vout_fast | fast_dev_pct (regulation) | at most 3 % | 1.84 % | ss_cold, -40 C, 1.5 V |
-| vout_lp_mismatch | lp_dev_pct (regulation) | at most 3 % | 2.68 % | tt, 1.5 V, seed 15 of 30 |
-| vout_fast_mismatch | fast_dev_pct (regulation) | at most 3 % | 2.85 % | tt, 1.5 V, seed 15 of 30 |
-| dropout | dev_pct (dropout) | at most 3 % | 1.84 % | ss_cold |
-| pm_fast | pm_deg (stability) | at least 45 deg | 49.1 deg | ss_cold, 10 mA |
-| pm_lp | pm_deg (stability) | at least 45 deg | 45.9 deg | ss_cold, 1 mA |
-| step_undershoot | undershoot_mv (loadstep) | at most 200 mV | 57.7 mV | ss_cold |
-| step_settle | settle_ns (loadstep) | at most 1000 ns | 172 ns | ss_cold |
-| step_undershoot_stretch | undershoot_mv (loadstep) | at most 120 mV, stretch | 57.7 mV | ss_cold |
-| psrr_100k | psrr_100k_db (psrr) | at least 22 dB | 25.9 dB | ss_cold |
-| psrr_1m_stretch | psrr_1m_db (psrr) | at least 15 dB, stretch | 3.1 dB, missed | tt |
-| iq_lp | iq_lp_ua (quiescent) | at most 80 uA | 63.6 uA | tt |
-| iq_fast | iq_fast_ua (quiescent) | at most 400 uA | 386.4 uA | tt |
-| mode_switch | dv_mv (modeswitch) | at most 60 mV | 40.2 mV | tt |
-| model_undershoot | undershoot_error_pct (model) | at most 20 % | no figure: the model is not built | |
+<!-- results: generated by scripts/results.tcl, do not edit by hand -->
 
-| pm_local_lp (project) | pm_x_deg (stability) | at least 45 deg | 45.9 deg | ss_cold, 1 mA |
-| pm_local_fast (project) | pm_x_deg (stability) | at least 45 deg | 49.1 deg | ss_cold, 10 mA |
+Generated from the spec/values.csv of the whole `signoff run signoff/dunrail.toml` and `signoff run signoff/dunrail_core.toml` of 2026-12-25 on commit e430a92. Each figure is the worst place of its row.
 
-The last two rows are the project's own: the margin of the probe at X alone at full load, where the loop
-through Cc, M9 and MP sets it. The verdict of that run is SIGNOFF OPEN: every row on transistors is met on the schematic, the model's row is
-open, and the stretch row at 1 MHz is missed. The phase margin is the lower of two double-injection probes,
-at FB and at X, so that the loop through Cc and M9 is judged too.
+| Configuration | Row | Figure (bench) | Limit | Worst | View | Where | Status |
+|---|---|---|---|---|---|---|---|
+| dunrail | function_tt | vout_dev_pct (system) | at most 3 % | 0.384 % | drawn cells extracted | tt | met |
+| dunrail | function | vout_dev_pct (system) | at most 3 % | 1.01 % | drawn cells extracted | ff_hot | met |
+| dunrail | startup | start_us (system) | at most 50 us | 18.59 us | drawn cells extracted | ss_cold | met |
+| dunrail | bias_startup | start_us (core_startup) | at most 20 us | 19.69 us | drawn cells extracted | ss_cold | met |
+| dunrail | vout_lp | lp_dev_pct (regulation) | at most 3 % | 1.28 % | drawn cells extracted | ff_hot temp=85 vdd=1.98 | met |
+| dunrail | vout_fast | fast_dev_pct (regulation) | at most 3 % | 1.27 % | drawn cells extracted | ff_hot temp=85 vdd=1.98 | met |
+| dunrail | vout_lp_mismatch | lp_dev_pct (regulation) | at most 3 % | 2.2 % | drawn cells extracted | ff_hot vdd=1.98 sample 22 | met |
+| dunrail | vout_fast_mismatch | fast_dev_pct (regulation) | at most 3 % | 2.04 % | drawn cells extracted | ff_hot vdd=1.98 sample 22 | met |
+| dunrail | dropout | dev_pct (dropout) | at most 3 % | 0.756 % | drawn cells extracted | ss_cold | met |
+| dunrail | pm_fast | pm_deg (stability) | at least 45 deg | 46.86 deg | drawn cells extracted | ff_hot fast=1 iload=100u | met |
+| dunrail | pm_lp | pm_deg (stability) | at least 45 deg | 49.23 deg | drawn cells extracted | ff_hot fast=0 iload=10u | met |
+| dunrail | step_undershoot | undershoot_mv (loadstep) | at most 200 mV | 77.84 mV | drawn cells extracted | ff_hot | met |
+| dunrail | step_settle | settle_ns (loadstep) | at most 1000 ns | 239.8 ns | drawn cells extracted | ss_cold | met |
+| dunrail | step_undershoot_stretch | undershoot_mv (loadstep) | at most 120 mV, stretch | 77.84 mV | drawn cells extracted | ff_hot | met (stretch) |
+| dunrail | psrr_100k | psrr_100k_db (psrr) | at least 22 dB | 29.21 dB | drawn cells extracted | ss_cold | met |
+| dunrail | psrr_1m_stretch | psrr_1m_db (psrr) | at least 15 dB, stretch | 9.93 dB | drawn cells extracted | ss_cold | missed (stretch) |
+| dunrail | iq_lp | iq_lp_ua (quiescent) | at most 80 uA | 76.03 uA | drawn cells extracted | tt | met |
+| dunrail | iq_fast | iq_fast_ua (quiescent) | at most 400 uA | 379.1 uA | drawn cells extracted | tt | met |
+| dunrail | mode_switch | dv_mv (modeswitch) | at most 60 mV | 18.42 mV | drawn cells extracted | ff_hot | met |
+| dunrail | model_undershoot | undershoot_error_pct (model) | at most 20 % | no figure | | | open, see signoff/pending |
+| dunrail | pm_local_lp (project) | pm_x_deg (stability) | at least 45 deg | 52.53 deg | drawn cells extracted | ss_cold fast=0 iload=1m | met |
+| dunrail | pm_local_fast (project) | pm_x_deg (stability) | at least 45 deg | 49.55 deg | drawn cells extracted | ss_cold fast=1 iload=10m | met |
+| dunrail | psrr_least (project) | psrr_least_db (psrr) | at least 0 dB | 9.71 dB | drawn cells extracted | ss_cold | met |
+| dunrail | mode_fall_1m (project) | dv_mv (modeswitch) | at most 60 mV | 19.71 mV | drawn cells extracted | ff_hot iload=1m rising=0 | met |
+| dunrail | mode_fall_100u (project) | dv_mv (modeswitch) | at most 60 mV | 21.85 mV | drawn cells extracted | ff_hot iload=100u rising=0 | met |
+| dunrail | mode_rise_noload (project) | dv_mv (modeswitch) | at most 60 mV | 23.15 mV | drawn cells extracted | ff_hot iload=0 rising=1 | met |
+| dunrail | mode_rise_noload_band (project) | outside_ns (modeswitch) | at most 1000 ns | 271.9 ns | drawn cells extracted | ff_hot iload=0 rising=1 | met |
+| dunrail | step_after_mode_undershoot (project) | undershoot_mv (loadstep) | at most 200 mV | 77.84 mV | drawn cells extracted | ff_hot ready=400u tmode=50u | met |
+| dunrail | step_after_mode_settle (project) | settle_ns (loadstep) | at most 1000 ns | 239.8 ns | drawn cells extracted | ss_cold ready=400u tmode=50u | met |
+| dunrail | step_after_enable_undershoot (project) | undershoot_mv (loadstep) | at most 200 mV | 77.84 mV | drawn cells extracted | ff_hot ready=40u ten=50u tmode=1u | met |
+| dunrail | step_after_enable_settle (project) | settle_ns (loadstep) | at most 1000 ns | 239.9 ns | drawn cells extracted | ss_cold ready=40u ten=50u tmode=1u | met |
+| dunrail_core | bias_startup | start_us (core_startup) | at most 20 us | 19.69 us | extracted | ss_cold | met |
 
-Rows not met, and parts not built yet, are listed in `signoff/pending`.
+In dunrail, "drawn cells extracted" means that dunrail_core ran from its extracted layout and dunrail_pass, dunrail_divider, dunrail_cout from the schematic.
+
+<!-- end of results -->
+
+Those runs ended in SIGNOFF OPEN for `dunrail`, whose only failed item is the model's row (the model is not
+built yet), and in SIGNOFF PASS for `dunrail_core`, with DRC, LVS, extraction and the planted layout
+fault passing. Rows marked (project) are our own. The probes at X alone (pm_local_*) hold the loop through Cc, M9 and MP at
+full load. The mode-edge rows hold both directions of the mode change to the mode_switch limit, and the
+ready-time rows step the load at the fast-mode ready time, 400 us after MODE rises and 40 us after EN
+rises with MODE high. Rows not met, and parts not built yet, are listed in `signoff/pending`; the runs once
+made at the crossings of the ranges are recorded in `doc/crossings.md`.
 
 ## Set-up
 
 ```
 make sim     # the system bench at tt: enable, both modes and the load range, figures printed
 make test    # schematic check, Tcl tests and the whole sign-off, as CI runs it
+make layout  # the core's GDS from layout/dunrail_core.tcl, under build/layout/
+make crossings   # once, outside CI: the shortest bench of each block at the crossings of the ranges
 ```
 
-The project needs ngspice, xschem, tclsh with tcllib, GNU make, the sky130A PDK under `PDK_ROOT` and the
-sign-off command `signoff`. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+The project needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, GNU make, the sky130A PDK
+under `PDK_ROOT` and the sign-off command `signoff`, which runs the DRC, LVS and extraction of the drawn
+core as well as the benches. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`. `make plots` redraws the datasheet's curves from the last
 sign-off run and needs gnuplot.
 
@@ -93,10 +129,11 @@ sign-off run and needs gnuplot.
 
 | Path | Contents |
 |---|---|
+| `layout/` | the Magic script that draws the core; `make layout` writes its GDS under `build/layout/` |
 | `xschem/` | leaf cells: each `.sch` is generated by `scripts/schematic.tcl` from the device list beside it |
 | `spice/` | the two hand-written levels above the leaves: `dunrail_core` and the top `dunrail` |
 | `benches/` | plain ngspice testbenches, one per bench of the sign-off; `benches/block/` holds block benches |
-| `scripts/` | the sizing script, the measurement code that the benches call, and the schematic writer |
+| `scripts/` | the sizing script, the measurement code that the benches call, the schematic writer, the README's results table and the layout picture |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tcltest suites, their inputs, and the planted faults |
 | `doc/` | datasheet, design review and notes on design failures |

@@ -4,9 +4,10 @@ Dunrail is a capless low-dropout regulator for the synthesizer and divider suppl
 SKY130. It regulates 1.2 V from a 1.5 to 1.98 V input with 100 pF of on-chip MIM capacitance at the output.
 A low-power mode serves loads up to 1 mA and a fast mode loads up to 10 mA.
 
-Every figure here is a schematic figure from the whole `signoff run signoff/dunrail.toml` of 2026-12-25
-unless another run is named. No part is drawn yet, and the real-number model is not built, so there are no
-extracted or model figures.
+The core (bias, first stage and Cc) is drawn. Every figure here comes from the whole sign-off runs of
+2026-12-25 named in the README's results table, with the core extracted from its layout (capacitance only)
+and the pass device, divider and output capacitor from the schematic. The real-number model is not built,
+so there are no model figures.
 
 ## Pins
 
@@ -21,45 +22,74 @@ extracted or model figures.
 
 ## Operation
 
-The output is 1.2 V times 0.9 V over REF. The divider taps 0.7449 of VOUT, so with no load the output sits
-about 0.7 % above 1.2 V and the load pulls it towards and past the nominal value.
+The output is 1.2 V times 0.9 V over REF. The divider is a plain three-quarter tap of four equal units.
 
-MODE scales the bias currents of the first stage by five (tail) and six (common-gate branch), and turns on a
-130 uA sink on VOUT that keeps the pass device's least current up in fast mode. FAST and FASTB change over
-25 to 29 us (10 to 90 %, block bench `benches/block/bias_tb.sp` at tt), and the bias's fast gate line moves
-from 5 to 13 us after MODE rises (modeswitch bench at tt), so the currents ramp over about 10 us and the loop
-stays settled through the change. Loads of fast mode should wait for the ramp to end.
+MODE scales the bias currents of the first stage by about four (tail, 2 to 8.5 uA, and common-gate branch,
+30 to 134 uA), and turns on a sink of about 120 uA on VOUT that keeps the pass device's least current up in fast
+mode. A change of MODE while the regulator runs goes through slow, shaped edges, so the loop stays settled
+through it. The supply current reaches 90 % of its fast-mode value 136 us after MODE rises at tt, 291 us
+at ss_cold and 73 us at ff_hot (no load; copies of the sign-off run's modeswitch runs with the supply
+current saved, core extracted). Its first step of about 10 % comes within 1 us.
+
+| Fast-mode ready time | After | Condition |
+|---|---|---|
+| 400 us | MODE rises, EN high | loads up to 10 mA and the 1 to 9 mA step may be applied |
+| 40 us | EN rises, MODE already high | the same |
+
+While EN is low, and while the bias reference starts, the bias takes the level of MODE at once, so an
+enable with MODE high starts in fast mode. Loads of fast mode must wait for the ready time.
 
 With EN low the bias is off, X is pulled to VIN and the output falls to 0 V through the divider. When EN
-rises, the pass gate is let go over about 10 us, so VOUT rises without overshoot (start-up peak in the table).
+rises, the pass gate is let go slowly, so VOUT rises without overshoot.
 
 ## Characteristics
 
-Worst figure of each corner: tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C, high R and C), ff_hot (1.98 V, 85 C,
-low R and C). Accuracy rows also run at 1.5 and 1.98 V and at -40 and 85 C at each corner.
+Worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C, high R and C) and
+ff_hot (1.98 V, 85 C, low R and C), and over the input limits and temperature ends that the row asks for.
+The phase margin is the lower of two double-injection probes, one at FB and one at X.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Output error, low-power | load 0 to 1 mA, VIN and temperature ends | 2.47 % | 2.62 % | 2.23 % | 3 % |
-| Output error, fast | load 0 to 10 mA, VIN and temperature ends | 1.70 % | 1.84 % | 1.57 % | 3 % |
-| Output error with mismatch, low-power | 30 seeds at each VIN end | 2.68 % | | | 3 % |
-| Output error with mismatch, fast | 30 seeds at each VIN end | 2.85 % | | | 3 % |
-| Output error in dropout | fast, 10 mA, VIN 1.5 V | | 1.84 % | | 3 % |
-| Phase margin, low-power | 10 uA, 0.1 mA, 1 mA | 52.2 deg | 45.9 deg | 49.0 deg | 45 deg |
-| Phase margin, fast | 0.1 mA, 1 mA, 10 mA | 53.9 deg | 49.1 deg | 49.5 deg | 45 deg |
-| Load step undershoot | fast, 1 to 9 mA in 100 ns | 52.4 mV | 57.7 mV | 56.4 mV | 200 mV |
-| Load step settling to 1 % | fast, 1 to 9 mA in 100 ns | 131 ns | 172 ns | 117 ns | 1000 ns |
-| Supply rejection at 100 kHz | fast, 10 mA | 31.6 dB | 25.9 dB | 34.7 dB | 22 dB |
-| Supply rejection at 1 MHz | fast, 10 mA | 3.1 dB | 11.9 dB | 4.0 dB | 15 dB, stretch |
-| Quiescent current, low-power | no load, divider included | 63.6 uA | | | 80 uA |
-| Quiescent current, fast | no load, divider and bleed included | 386.4 uA | | | 400 uA |
-| Mode change disturbance | low-power to fast at 1 mA | 40.2 mV | 31.1 mV | 38.4 mV | 60 mV |
-| Start-up from EN | low-power, to within 3 % | 8.12 us | 9.05 us | 7.27 us | 50 us |
-| Start-up peak of VOUT | low-power, 10 uA, no row | 1.224 V | 1.202 V | 1.224 V | |
-| Bias start-up | core alone, 100 ns and 100 us VIN ramps | 1.32 us | 3.15 us | 3.90 us | 20 us |
+<!-- results: generated by scripts/results.tcl, do not edit by hand -->
 
-The phase margin is the lower of two double-injection probes, one at FB and one at X, so that the local
-loop through Cc, M9 and the pass device is judged as well as the outer loop.
+Generated from the spec/values.csv of the whole `signoff run signoff/dunrail.toml` and `signoff run signoff/dunrail_core.toml` of 2026-12-25 on commit e430a92. Each figure is the worst place of its row.
+
+| Configuration | Row | Figure (bench) | Limit | Worst | View | Where | Status |
+|---|---|---|---|---|---|---|---|
+| dunrail | function_tt | vout_dev_pct (system) | at most 3 % | 0.384 % | drawn cells extracted | tt | met |
+| dunrail | function | vout_dev_pct (system) | at most 3 % | 1.01 % | drawn cells extracted | ff_hot | met |
+| dunrail | startup | start_us (system) | at most 50 us | 18.59 us | drawn cells extracted | ss_cold | met |
+| dunrail | bias_startup | start_us (core_startup) | at most 20 us | 19.69 us | drawn cells extracted | ss_cold | met |
+| dunrail | vout_lp | lp_dev_pct (regulation) | at most 3 % | 1.28 % | drawn cells extracted | ff_hot temp=85 vdd=1.98 | met |
+| dunrail | vout_fast | fast_dev_pct (regulation) | at most 3 % | 1.27 % | drawn cells extracted | ff_hot temp=85 vdd=1.98 | met |
+| dunrail | vout_lp_mismatch | lp_dev_pct (regulation) | at most 3 % | 2.2 % | drawn cells extracted | ff_hot vdd=1.98 sample 22 | met |
+| dunrail | vout_fast_mismatch | fast_dev_pct (regulation) | at most 3 % | 2.04 % | drawn cells extracted | ff_hot vdd=1.98 sample 22 | met |
+| dunrail | dropout | dev_pct (dropout) | at most 3 % | 0.756 % | drawn cells extracted | ss_cold | met |
+| dunrail | pm_fast | pm_deg (stability) | at least 45 deg | 46.86 deg | drawn cells extracted | ff_hot fast=1 iload=100u | met |
+| dunrail | pm_lp | pm_deg (stability) | at least 45 deg | 49.23 deg | drawn cells extracted | ff_hot fast=0 iload=10u | met |
+| dunrail | step_undershoot | undershoot_mv (loadstep) | at most 200 mV | 77.84 mV | drawn cells extracted | ff_hot | met |
+| dunrail | step_settle | settle_ns (loadstep) | at most 1000 ns | 239.8 ns | drawn cells extracted | ss_cold | met |
+| dunrail | step_undershoot_stretch | undershoot_mv (loadstep) | at most 120 mV, stretch | 77.84 mV | drawn cells extracted | ff_hot | met (stretch) |
+| dunrail | psrr_100k | psrr_100k_db (psrr) | at least 22 dB | 29.21 dB | drawn cells extracted | ss_cold | met |
+| dunrail | psrr_1m_stretch | psrr_1m_db (psrr) | at least 15 dB, stretch | 9.93 dB | drawn cells extracted | ss_cold | missed (stretch) |
+| dunrail | iq_lp | iq_lp_ua (quiescent) | at most 80 uA | 76.03 uA | drawn cells extracted | tt | met |
+| dunrail | iq_fast | iq_fast_ua (quiescent) | at most 400 uA | 379.1 uA | drawn cells extracted | tt | met |
+| dunrail | mode_switch | dv_mv (modeswitch) | at most 60 mV | 18.42 mV | drawn cells extracted | ff_hot | met |
+| dunrail | model_undershoot | undershoot_error_pct (model) | at most 20 % | no figure | | | open, see signoff/pending |
+| dunrail | pm_local_lp (project) | pm_x_deg (stability) | at least 45 deg | 52.53 deg | drawn cells extracted | ss_cold fast=0 iload=1m | met |
+| dunrail | pm_local_fast (project) | pm_x_deg (stability) | at least 45 deg | 49.55 deg | drawn cells extracted | ss_cold fast=1 iload=10m | met |
+| dunrail | psrr_least (project) | psrr_least_db (psrr) | at least 0 dB | 9.71 dB | drawn cells extracted | ss_cold | met |
+| dunrail | mode_fall_1m (project) | dv_mv (modeswitch) | at most 60 mV | 19.71 mV | drawn cells extracted | ff_hot iload=1m rising=0 | met |
+| dunrail | mode_fall_100u (project) | dv_mv (modeswitch) | at most 60 mV | 21.85 mV | drawn cells extracted | ff_hot iload=100u rising=0 | met |
+| dunrail | mode_rise_noload (project) | dv_mv (modeswitch) | at most 60 mV | 23.15 mV | drawn cells extracted | ff_hot iload=0 rising=1 | met |
+| dunrail | mode_rise_noload_band (project) | outside_ns (modeswitch) | at most 1000 ns | 271.9 ns | drawn cells extracted | ff_hot iload=0 rising=1 | met |
+| dunrail | step_after_mode_undershoot (project) | undershoot_mv (loadstep) | at most 200 mV | 77.84 mV | drawn cells extracted | ff_hot ready=400u tmode=50u | met |
+| dunrail | step_after_mode_settle (project) | settle_ns (loadstep) | at most 1000 ns | 239.8 ns | drawn cells extracted | ss_cold ready=400u tmode=50u | met |
+| dunrail | step_after_enable_undershoot (project) | undershoot_mv (loadstep) | at most 200 mV | 77.84 mV | drawn cells extracted | ff_hot ready=40u ten=50u tmode=1u | met |
+| dunrail | step_after_enable_settle (project) | settle_ns (loadstep) | at most 1000 ns | 239.9 ns | drawn cells extracted | ss_cold ready=40u ten=50u tmode=1u | met |
+| dunrail_core | bias_startup | start_us (core_startup) | at most 20 us | 19.69 us | extracted | ss_cold | met |
+
+In dunrail, "drawn cells extracted" means that dunrail_core ran from its extracted layout and dunrail_pass, dunrail_divider, dunrail_cout from the schematic.
+
+<!-- end of results -->
 
 ## Curves
 
@@ -74,14 +104,18 @@ Enable, low-power mode at 10 uA and 1 mA, fast mode at 1 mA, 10 mA and 0.1 mA, a
 
 ![Supply rejection](plots/psrr.png)
 
-The curves are drawn by `make plots` from the run folders of the last whole sign-off run.
+These four curves were drawn by `make plots` (gnuplot) from the schematic sign-off run made before the
+core was drawn and the first stage reworked, and have not been redrawn since. They show the shape of the
+earlier design's behaviour, not the figures in the table above.
+
+![Layout of the core](plots/layout.png)
+
+The drawn core (bias, first stage and Cc), about 351 by 396 um, from the GDS that `make layout` writes
+(`make layout-plot`, 2026-12-25).
 
 ## Behaviour outside the rows
 
-These were seen in the same run and are not limited by a row:
-- Changing from fast to low-power mode at 0.1 mA dips VOUT by 59.9 mV at tt, 63.8 mV at ss_cold and 64.0 mV
-  at ff_hot (system bench). The row covers the change to fast mode only.
 - Load edges of 100 ns between 10 uA and 1 mA in low-power mode, and from 10 mA to 0.1 mA in fast mode,
-  move VOUT by more than 100 mV; only the 1 to 9 mA step of fast mode is specified.
-- Supply rejection falls below 0 dB between about 1.5 and 4 MHz at tt and ff_hot (lowest about -2.5 dB near
-  2.5 MHz), so supply ripple there reaches the output amplified.
+  are not specified; only the 1 to 9 mA step of fast mode is.
+- The crossings of the ranges (ss hot, ff cold, ff hot at 1.5 V, passives against transistors) are
+  recorded, failures too, in `doc/crossings.md`.
