@@ -11,11 +11,13 @@ these runs.
 make crossings CROSSINGS_JOBS=7
 ```
 
-The run was made on 2026-12-25 from 16:13 to 16:21 UTC, on the design of commit e430a92 (the design of the
-README's results table), seven runs at a time. Each bench is judged by the locked rows and the project's
-row on the least rejection. The target failed, because the core start-up row was missed at three
-crossings. An earlier run on commit b3670dc, before the M10 gate resistor and the bleed change, also
-missed rejection at 100 kHz at six crossings and the fast-mode error at ff_hot_rc_high; both are met now.
+The run was made on 2026-12-25 from 16:13 to 16:21 UTC, seven runs at a time, from a working tree whose
+circuit and benches are those that commit 9ca4810 holds (the design of the README's results table); that
+tree was committed after the run. Each bench is judged by the locked rows and the project's row on the
+least rejection. The target failed, because the core start-up row was missed at three crossings. An
+earlier run of the same day, on an uncommitted tree before the M10 gate resistor and the bleed change,
+also missed rejection at 100 kHz at six crossings and the fast-mode error at ff_hot_rc_high; both are
+met now.
 
 | Crossing | Process | VIN | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
