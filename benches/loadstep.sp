@@ -13,12 +13,13 @@ ven ensource 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren ensource en 1k
 vmode modesource 0 pwl(0 0 {tmode} 0 {tmode+1n} {vdd})
 rmode modesource mode 1k
-vtiming timing 0 {max(tmode,ten)+ready}
+* The step's time, carried into the control section as a node voltage
+.param tstep={max(tmode,ten)+ready}
+vtiming timing 0 {tstep}
 rtiming timing 0 1k
 
 * LOAD
 * 1 mA from 20 us, then 9 mA with a 100 ns edge and back to 1 mA 10 us later
-.param tstep={max(tmode,ten)+ready}
 iload vout 0 pwl(0 0 15u 0 20u 1m {tstep} 1m {tstep+100n} 9m {tstep+10u} 9m {tstep+10.1u} 1m)
 
 xdut vin 0 vout ref en mode dunrail
