@@ -57,9 +57,21 @@ sim: netlist
 size:
 	tclsh scripts/size.tcl scripts/size.params
 
-# Curves of the datasheet, drawn from the last whole sign-off run (needs gnuplot)
-plots:
-	tclsh scripts/plots.tcl
+# CURVES
+# The datasheet's curves, never in CI: single benches at tt with the core extracted, then gnuplot. The runs
+# stay under build/signoff/plots_*, and only the pictures in doc/plots are committed.
+PLOTS_OUT ?= build/signoff
+PLOTS_JOBS ?= 2
+
+plots: netlist layout
+	@command -v gnuplot > /dev/null || { echo "make plots needs gnuplot (Debian package gnuplot-nox)"; exit 1; }
+	signoff sim benches/plots.toml load_step line_step load_sweep line_sweep supply_rejection mode_change startup \
+	  --corner tt --at fast=0,1 -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/plots_modes
+	signoff sim benches/plots.toml quiescent_temperature --corner tt --at temp=-40,-10,27,55,85 \
+	  -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/plots_quiescent
+	signoff sim signoff/dunrail.toml stability --corner tt -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/plots_stability
+	signoff sim signoff/dunrail.toml system --corner tt -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/plots_system
+	tclsh scripts/plots.tcl $(PLOTS_OUT)
 
 # Block benches, by hand: the kit's own binning mode comes from benches/block/.spiceinit
 blocks: netlist

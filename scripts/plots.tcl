@@ -1,96 +1,296 @@
 #!/usr/bin/env tclsh
-# Draws the datasheet's curves from the last whole sign-off run: tclsh scripts/plots.tcl [RUN_FOLDER]
+# tclsh scripts/plots.tcl [RUNS_FOLDER], after the signoff sim runs of `make plots`
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set run [expr {$argc ? [lindex $argv 0] : [file join $root build signoff dunrail spec]}]
+set runs [expr {$argc ? [file normalize [lindex $argv 0]] : [file join $root build signoff]}]
 set out [file join $root doc plots]
-file mkdir $out
+set measure [file join $root scripts measure.tcl]
+
+proc fail {message} {
+    puts stderr "plots.tcl: $message"
+    exit 1
+}
+
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not installed (Debian package gnuplot-nox)"
+}
 
 proc need {path} {
-    if {![file readable $path]} {
-        puts stderr "plots.tcl: missing $path; run the whole sign-off first"
-        exit 1
+    if {![file readable $path] || [file size $path] == 0} {
+        fail "missing $path; run make plots"
     }
     return $path
 }
 
-proc gnuplot {script} {
-    set channel [open "|gnuplot 2>@stderr" w]
-    puts $channel $script
+# The one run folder of BENCH whose name matches PATTERN, under the signoff sim folder RUN
+proc point {run bench pattern} {
+    set found [glob -nocomplain -type d -directory [file join $::runs $run spec $bench] $pattern]
+    if {[llength $found] != 1} {
+        fail "[llength $found] run folders of $bench match $pattern under [file join $::runs $run]"
+    }
+    return [lindex $found 0]
+}
+
+# Corner and view of a run folder, from the header signoff writes into its deck and cells
+proc label {folder} {
+    set channel [open [need [file join $folder run.sp]]]
+    set first [gets $channel]
     close $channel
+    if {![regexp {^\* run at ([A-Za-z0-9_]+),} $first -> corner]} {
+        fail "[file join $folder run.sp] does not name its corner"
+    }
+    set channel [open [need [file join $folder cells.spice]]]
+    set cells [read $channel]
+    close $channel
+    if {[string match "*\n* dunrail_core, extracted*" $cells]} {
+        return "$corner, core extracted"
+    }
+    return "$corner, schematic"
+}
+
+# Every run behind one picture must have the same corner and view.
+proc common_label {folders} {
+    set labels [lsort -unique [lmap folder $folders {label $folder}]]
+    if {[llength $labels] != 1} {
+        fail "runs of one picture differ in corner or view: [join $labels {; }]"
+    }
+    return [lindex $labels 0]
+}
+
+proc gnuplot {name script} {
+    set path [file join $::out $name]
+    set channel [open "|gnuplot 2>@stderr" w]
+    puts $channel "$::style\nset output '$path'\n$script"
+    if {[catch {close $channel} message]} {
+        fail "gnuplot failed on $name: $message"
+    }
+    if {![file exists $path] || [file size $path] == 0} {
+        fail "gnuplot wrote no $name"
+    }
+    puts "$name: [file size $path] bytes"
 }
 
 set style {
-set terminal pngcairo size 720,420 font ",10" noenhanced
+set terminal pngcairo size 720,420 font ",9" noenhanced
 set grid
 set key top right
 }
 
-# SYSTEM TRANSIENT
-gnuplot "$style
-set output '[file join $out system.png]'
-set title 'VOUT through enable, both modes and the load range (tt, schematic); 100 ns load edges run off the scale'
-set xlabel 'time (us)'
-set ylabel 'VOUT (V)'
-set yrange \[1.1:1.3\]
-plot '[need [file join $run system tt vout.txt]]' every ::1 using (\$1*1e6):2 with lines lw 1.5 title 'VOUT'
-"
+file mkdir $out
 
 # LOAD STEP
-set curves {}
-foreach corner {tt ss_cold ff_hot} {
-    lappend curves "'[need [file join $run loadstep $corner vout.txt]]' every ::1 using ((\$1-100e-6)*1e9):2 with lines lw 1.5 title '$corner'"
-}
-gnuplot "$style
-set output '[file join $out loadstep.png]'
-set title '1 to 9 mA in 100 ns and back, fast mode (schematic)'
-set xlabel 'time from the rising edge (ns)'
+set fast [point plots_modes load_step tt_fast_1*]
+set low [point plots_modes load_step tt_fast_0*]
+gnuplot load_step.png "
+set multiplot layout 1,2 title 'Load steps with 100 ns edges ([common_label [list $fast $low]])'
+set xlabel 'time from the rising edge (us)'
 set ylabel 'VOUT (V)'
-set xrange \[-500:12000\]
-plot [join $curves ,]
+set xrange \[-2:18\]
+set title 'fast mode, 1 to 9 mA'
+plot '[need $fast/vout.txt]' skip 1 using ((\$1-60e-6)*1e6):2 with lines lw 1.5 lc 1 notitle
+set title 'low-power mode, 0.1 to 1 mA'
+plot '[need $low/vout.txt]' skip 1 using ((\$1-60e-6)*1e6):2 with lines lw 1.5 lc 2 notitle
+unset multiplot
+"
+
+# LINE STEP
+set fast [point plots_modes line_step tt_fast_1*]
+set low [point plots_modes line_step tt_fast_0*]
+gnuplot line_step.png "
+set multiplot layout 2,1 title 'VIN from 1.5 to 1.98 V in 1 us and back ([common_label [list $fast $low]])'
+set xrange \[-5:35\]
+set lmargin 10
+set ylabel 'VIN (V)'
+set format x ''
+set size 1,0.3
+set origin 0,0.62
+plot '[need $fast/line.txt]' skip 1 using ((\$1-60e-6)*1e6):2 with lines lw 1.5 lc 8 notitle
+set format x '%g'
+set xlabel 'time from the rising edge (us)'
+set ylabel 'VOUT (V)'
+set size 1,0.62
+set origin 0,0
+plot '$fast/line.txt' skip 1 using ((\$1-60e-6)*1e6):3 with lines lw 1.5 lc 1 title 'fast mode, 10 mA', \\
+     '[need $low/line.txt]' skip 1 using ((\$1-60e-6)*1e6):3 with lines lw 1.5 lc 2 title 'low-power mode, 1 mA'
+unset multiplot
 "
 
 # LOOP GAIN
-set tables {}
-foreach {point label} {tt_fast_0_iload_1m {low-power, 1 mA} tt_fast_1_iload_10m {fast, 10 mA}} {
-    set folder [file join $run stability $point]
-    set table [file join $out .loop_$point.txt]
-    exec tclsh [file join $root scripts measure.tcl] bode [need [file join $folder fb_v.txt]] [need [file join $folder fb_i.txt]] > $table
-    lappend tables $table $label
-}
-set gains {}
-set phases {}
-set colour 0
-foreach {table label} $tables {
-    incr colour
-    lappend gains "'$table' using 1:2 with lines lw 1.5 lc $colour title '$label'"
-    lappend phases "'$table' using 1:3 with lines lw 1.5 lc $colour dt 2 axes x1y2 notitle"
-}
-gnuplot "$style
-set output '[file join $out loopgain.png]'
-set title 'Loop gain at FB, double injection (tt, schematic); dashed: phase'
+# The double-injection loop gain at FB of the stability bench, from the probe data it writes.
+foreach {mode fast loads} {fast 1 {100u 1m 10m} lp 0 {10u 100u 1m}} {
+    set folders {}
+    set tables {}
+    foreach load $loads {
+        set folder [point plots_stability stability tt_fast_${fast}_iload_$load]
+        set table [file join $out .loop_${mode}_$load.txt]
+        if {[catch {exec tclsh $measure bode [need $folder/fb_v.txt] [need $folder/fb_i.txt] > $table} message]} {
+            fail "measure.tcl bode on $folder: $message"
+        }
+        lappend folders $folder
+        lappend tables $table $load
+    }
+    set gains {}
+    set phases {}
+    set colour 0
+    foreach {table load} $tables {
+        incr colour
+        set current [string map {u " uA" m " mA"} $load]
+        lappend gains "'$table' using 1:2 with lines lw 1.5 lc $colour title '$current'"
+        lappend phases "'$table' using 1:3 with lines lw 1.5 lc $colour notitle"
+    }
+    set words [expr {$fast ? "fast mode" : "low-power mode"}]
+    gnuplot loop_gain_$mode.png "
+set multiplot layout 2,1 title 'Loop gain at FB, $words, double injection ([common_label $folders])'
 set logscale x
-set xlabel 'frequency (Hz)'
-set ylabel 'gain (dB)'
-set y2label 'phase (degrees)'
-set y2tics
-set ytics nomirror
 set xrange \[1e3:1e9\]
-plot [join [concat $gains $phases] ,]
+set lmargin 10
+set format x ''
+set ylabel 'gain (dB)'
+plot [join $gains ,], 0 with lines lc 0 dt 2 notitle
+set format x '%.0s%c'
+set xlabel 'frequency (Hz)'
+set ylabel 'phase (deg)'
+set key off
+plot [join $phases ,]
+unset multiplot
 "
-foreach {table label} $tables {file delete $table}
+    foreach {table load} $tables {
+        file delete $table
+    }
+}
 
 # SUPPLY REJECTION
-set curves {}
-foreach corner {tt ss_cold ff_hot} {
-    lappend curves "'[need [file join $run psrr $corner psrr.txt]]' every ::1 using 1:2 with lines lw 1.5 title '$corner'"
-}
-gnuplot "$style
-set output '[file join $out psrr.png]'
-set title 'Supply rejection, fast mode at 10 mA (schematic)'
+set fast [point plots_modes supply_rejection tt_fast_1*]
+set low [point plots_modes supply_rejection tt_fast_0*]
+gnuplot supply_rejection.png "
+set title 'Supply rejection ([common_label [list $fast $low]])'
 set logscale x
+set xrange \[1e3:1e8\]
+set format x '%.0s%c'
 set xlabel 'frequency (Hz)'
 set ylabel 'rejection (dB)'
-set xrange \[1e3:1e8\]
-plot [join $curves ,]
+plot '[need $fast/psrr.txt]' skip 1 using 1:2 with lines lw 1.5 lc 1 title 'fast mode, 10 mA', \\
+     '[need $low/psrr.txt]' skip 1 using 1:2 with lines lw 1.5 lc 2 title 'low-power mode, 1 mA', \\
+     0 with lines lc 0 dt 2 notitle
+"
+
+# LOAD REGULATION
+# The load ramps from 50 us on; the part before is the settled start.
+set fast [point plots_modes load_sweep tt_fast_1*]
+set low [point plots_modes load_sweep tt_fast_0*]
+gnuplot load_regulation.png "
+set multiplot layout 1,2 title 'Load regulation, loads ramped over 200 us ([common_label [list $fast $low]])'
+set ylabel 'VOUT (V)'
+set xlabel 'load (mA)'
+set title 'fast mode'
+plot '[need $fast/load.txt]' skip 1 using (\$1 >= 50e-6 ? \$2*1e3 : 1/0):3 with lines lw 1.5 lc 1 notitle
+set title 'low-power mode'
+plot '[need $low/load.txt]' skip 1 using (\$1 >= 50e-6 ? \$2*1e3 : 1/0):3 with lines lw 1.5 lc 2 notitle
+unset multiplot
+"
+
+# LINE REGULATION
+set fast [point plots_modes line_sweep tt_fast_1*]
+set low [point plots_modes line_sweep tt_fast_0*]
+gnuplot line_regulation.png "
+set title 'Line regulation, VIN ramped over 200 us ([common_label [list $fast $low]])'
+set xlabel 'VIN (V)'
+set ylabel 'VOUT (V)'
+set key bottom right
+plot '[need $fast/line.txt]' skip 1 using (\$1 >= 50e-6 ? \$2 : 1/0):3 with lines lw 1.5 lc 1 title 'fast mode, 10 mA', \\
+     '[need $low/line.txt]' skip 1 using (\$1 >= 50e-6 ? \$2 : 1/0):3 with lines lw 1.5 lc 2 title 'low-power mode, 1 mA'
+"
+
+# MODE CHANGE
+# The supply current less the 1 mA load is the regulator's own current, divider included.
+set rise [point plots_modes mode_change tt_fast_1*]
+set fall [point plots_modes mode_change tt_fast_0*]
+gnuplot mode_change.png "
+set multiplot layout 2,1 title 'MODE changed at 1 mA load ([common_label [list $rise $fall]])'
+set xrange \[-20:500\]
+set lmargin 10
+set format x ''
+set ylabel 'VOUT (V)'
+plot '[need $rise/mode.txt]' skip 1 using ((\$1-40e-6)*1e6):2 with lines lw 1.5 lc 1 title 'MODE rising', \\
+     '[need $fall/mode.txt]' skip 1 using ((\$1-40e-6)*1e6):2 with lines lw 1.5 lc 2 title 'MODE falling'
+set format x '%g'
+set xlabel 'time from the MODE edge (us)'
+set ylabel 'supply less load (uA)'
+set key off
+plot '$rise/mode.txt' skip 1 using ((\$1-40e-6)*1e6):(-\$3*1e6-1000) with lines lw 1.5 lc 1, \\
+     '$fall/mode.txt' skip 1 using ((\$1-40e-6)*1e6):(-\$3*1e6-1000) with lines lw 1.5 lc 2
+unset multiplot
+"
+
+# START-UP
+set fast [point plots_modes startup tt_fast_1*]
+set low [point plots_modes startup tt_fast_0*]
+gnuplot startup.png "
+set multiplot layout 1,2 title 'Start-up with 10 uA load ([common_label [list $fast $low]])'
+set ylabel 'V'
+set yrange \[0:2\]
+set key top left
+set title 'VIN ramped in 10 us, EN tied to VIN'
+set xlabel 'time (us)'
+set xrange \[0:60\]
+plot '[need $low/startup.txt]' skip 1 using (\$1*1e6):2 with lines lw 1.5 lc 8 title 'VIN', \\
+     '$low/startup.txt' skip 1 using (\$1*1e6):3 with lines lw 1.5 lc 2 title 'VOUT, low-power', \\
+     '[need $fast/startup.txt]' skip 1 using (\$1*1e6):3 with lines lw 1.5 lc 1 title 'VOUT, fast'
+set title 'EN rising at 1.8 V'
+set xlabel 'time from the EN edge (us)'
+set xrange \[-5:55\]
+plot '$low/startup.txt' skip 1 using ((\$1-30e-6)*1e6):4 with lines lw 1.5 lc 8 title 'EN', \\
+     '$low/startup.txt' skip 1 using ((\$1-30e-6)*1e6):5 with lines lw 1.5 lc 2 title 'VOUT, low-power', \\
+     '$fast/startup.txt' skip 1 using ((\$1-30e-6)*1e6):5 with lines lw 1.5 lc 1 title 'VOUT, fast'
+unset multiplot
+"
+
+# QUIESCENT CURRENT
+# The quiescent bench's own figures, from the post.log of each temperature's run
+set folders [glob -nocomplain -type d -directory [file join $runs plots_quiescent spec quiescent_temperature] tt_temp_*]
+if {[llength $folders] < 3} {
+    fail "[llength $folders] temperatures in [file join $runs plots_quiescent]"
+}
+set table [file join $out .quiescent.txt]
+set rows {}
+foreach folder $folders {
+    if {![regexp {tt_temp_(-?[0-9.]+)$} $folder -> temperature]} {
+        fail "no temperature in the name of $folder"
+    }
+    set channel [open [need [file join $folder post.log]]]
+    set text [read $channel]
+    close $channel
+    set row [list $temperature]
+    foreach figure {iq_lp_ua iq_fast_ua} {
+        if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            fail "no $figure in [file join $folder post.log]"
+        }
+        lappend row $value
+    }
+    lappend rows $row
+}
+set channel [open $table w]
+puts $channel [join [lsort -real -index 0 $rows] \n]
+close $channel
+gnuplot quiescent.png "
+set title 'Quiescent current with no load, divider included ([common_label $folders])'
+set xlabel 'temperature (C)'
+set ylabel 'low-power mode (uA)'
+set y2label 'fast mode (uA)'
+set ytics nomirror
+set y2tics
+set key top left
+plot '$table' using 1:2 with linespoints lw 1.5 pt 7 lc 2 title 'low-power mode (left)', \\
+     '$table' using 1:3 axes x1y2 with linespoints lw 1.5 pt 7 lc 1 title 'fast mode (right)'
+"
+file delete $table
+
+# SYSTEM TRANSIENT
+set folder [point plots_system system tt]
+gnuplot system.png "
+set title 'VOUT through enable, both modes and the load range ([label $folder]); 100 ns load edges run off the scale'
+set xlabel 'time (us)'
+set ylabel 'VOUT (V)'
+set yrange \[1.1:1.3\]
+plot '[need $folder/vout.txt]' skip 1 using (\$1*1e6):2 with lines lw 1.5 notitle
 "
