@@ -101,6 +101,8 @@ set multiplot layout 2,1 title 'VIN from 1.5 to 1.98 V in 1 us and back ([common
 set xrange \[-5:35\]
 set lmargin 10
 set ylabel 'VIN (V)'
+set yrange \[1.4:2.1\]
+set ytics 0.2
 set format x ''
 set size 1,0.3
 set origin 0,0.62
@@ -108,6 +110,8 @@ plot '[need $fast/line.txt]' skip 1 using ((\$1-60e-6)*1e6):2 with lines lw 1.5 
 set format x '%g'
 set xlabel 'time from the rising edge (us)'
 set ylabel 'VOUT (V)'
+set autoscale y
+set ytics autofreq
 set size 1,0.62
 set origin 0,0
 plot '$fast/line.txt' skip 1 using ((\$1-60e-6)*1e6):3 with lines lw 1.5 lc 1 title 'fast mode, 10 mA', \\
@@ -202,23 +206,29 @@ plot '[need $fast/line.txt]' skip 1 using (\$1 >= 50e-6 ? \$2 : 1/0):3 with line
 "
 
 # MODE CHANGE
-# The supply current less the 1 mA load is the regulator's own current, divider included.
+# The supply current less the 1 mA load is the regulator's own current, divider included. It is averaged
+# over two time steps, because the trapezoidal integration rings by about 3 uA from one step to the next.
 set rise [point plots_modes mode_change tt_fast_1*]
 set fall [point plots_modes mode_change tt_fast_0*]
 gnuplot mode_change.png "
 set multiplot layout 2,1 title 'MODE changed at 1 mA load ([common_label [list $rise $fall]])'
-set xrange \[-20:500\]
+set xrange \[-10:500\]
 set lmargin 10
 set format x ''
 set ylabel 'VOUT (V)'
+set yrange \[1.18:1.22\]
 plot '[need $rise/mode.txt]' skip 1 using ((\$1-40e-6)*1e6):2 with lines lw 1.5 lc 1 title 'MODE rising', \\
      '[need $fall/mode.txt]' skip 1 using ((\$1-40e-6)*1e6):2 with lines lw 1.5 lc 2 title 'MODE falling'
 set format x '%g'
 set xlabel 'time from the MODE edge (us)'
 set ylabel 'supply less load (uA)'
+set yrange \[0:500\]
 set key off
-plot '$rise/mode.txt' skip 1 using ((\$1-40e-6)*1e6):(-\$3*1e6-1000) with lines lw 1.5 lc 1, \\
-     '$fall/mode.txt' skip 1 using ((\$1-40e-6)*1e6):(-\$3*1e6-1000) with lines lw 1.5 lc 2
+last = 0
+plot '$rise/mode.txt' skip 1 using ((\$1-40e-6)*1e6):(previous = last, last = \$3, -(previous + \$3)*0.5e6 - 1000) \\
+       with lines lw 1.5 lc 1, \\
+     '$fall/mode.txt' skip 1 using ((\$1-40e-6)*1e6):(previous = last, last = \$3, -(previous + \$3)*0.5e6 - 1000) \\
+       with lines lw 1.5 lc 2
 unset multiplot
 "
 
@@ -229,7 +239,7 @@ gnuplot startup.png "
 set multiplot layout 1,2 title 'Start-up with 10 uA load ([common_label [list $fast $low]])'
 set ylabel 'V'
 set yrange \[0:2\]
-set key top left
+set key bottom right
 set title 'VIN ramped in 10 us, EN tied to VIN'
 set xlabel 'time (us)'
 set xrange \[0:60\]

@@ -4,7 +4,8 @@ Dunrail start-up curve
 
 * SOURCES
 * Two regulators: one whose VIN ramps to vdd in 10 us with EN tied to VIN, and one whose VIN ramps in
-* 5 us with EN low and EN rising at 30 us. MODE is fast times VIN in both, and each has a 10 uA load.
+* 5 us with EN low and EN rising at 30 us. MODE is fast times VIN in both. Each is loaded by 120 kOhm
+* (10 uA at 1.2 V), because a current sink would pull VOUT below ground while the regulator is off.
 vref refsource 0 0.9
 rref refsource ref 10k
 
@@ -13,7 +14,7 @@ rramp ramp_supply vin_ramp 0.5
 ren_ramp vin_ramp en_ramp 1k
 emode_ramp mode_ramp_source 0 vin_ramp 0 {fast}
 rmode_ramp mode_ramp_source mode_ramp 1k
-iload_ramp vout_ramp 0 10u
+rload_ramp vout_ramp 0 120k
 xramp vin_ramp 0 vout_ramp ref en_ramp mode_ramp dunrail
 
 venable enable_supply 0 pwl(0 0 5u {vdd})
@@ -22,7 +23,7 @@ ven en_source 0 pwl(0 0 30u 0 30.001u {vdd})
 ren en_source en_enable 1k
 emode_enable mode_enable_source 0 vin_enable 0 {fast}
 rmode_enable mode_enable_source mode_enable 1k
-iload_enable vout_enable 0 10u
+rload_enable vout_enable 0 120k
 xenable vin_enable 0 vout_enable ref en_enable mode_enable dunrail
 
 .control
