@@ -236,7 +236,7 @@ unset multiplot
 set fast [point plots_modes startup tt_fast_1*]
 set low [point plots_modes startup tt_fast_0*]
 gnuplot startup.png "
-set multiplot layout 1,2 title 'Start-up with 10 uA load ([common_label [list $fast $low]])'
+set multiplot layout 1,2 title 'Start-up loaded by 120 kOhm ([common_label [list $fast $low]])'
 set ylabel 'V'
 set yrange \[0:2\]
 set key bottom right
@@ -298,7 +298,7 @@ file delete $table
 # SYSTEM TRANSIENT
 set folder [point plots_system system tt]
 gnuplot system.png "
-set title 'VOUT through enable, both modes and the load range ([label $folder]); 100 ns load edges run off the scale'
+set title 'VOUT through the system sequence ([label $folder])'
 set xlabel 'time (us)'
 set ylabel 'VOUT (V)'
 set yrange \[1.1:1.3\]
