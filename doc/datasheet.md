@@ -2,12 +2,18 @@
 
 Dunrail is a capless low-dropout regulator for the synthesizer and divider supply of a 2.4 GHz radio in
 SKY130. It regulates 1.2 V from a 1.5 to 1.98 V input with 100 pF of on-chip MIM capacitance at the output.
-A low-power mode serves loads up to 1 mA and a fast mode loads up to 10 mA.
+A low-power mode serves loads up to 1 mA and a fast mode loads up to 10 mA. The loop is compensated
+indirectly: Cc runs from VOUT to the source A of the common-gate device M9, whose drain is the pass gate X,
+so Cc never loads X.
 
-The core (bias, first stage and Cc) is drawn. Every figure here comes from the whole sign-off runs of
-2026-12-25 named in the README's results table, with the core extracted from its layout (capacitance only)
-and the pass device, divider and output capacitor from the schematic. The real-number model is not built,
-so there are no model figures.
+The core (bias, first stage and Cc) is drawn. Each figure below names its run and one of these views:
+- extracted, where dunrail_core ran from its extracted layout (capacitance only), and dunrail_pass,
+  dunrail_divider and dunrail_cout from the schematic, with estimated wire loads between them
+- schematic, where every cell ran from the schematic
+- model, from the real-number SystemVerilog model
+- model against extracted, where the model is compared with the extracted transistors at the same corner
+
+The real-number model is not built yet, so no figure and no curve here comes from the model.
 
 ## Pins
 
@@ -20,16 +26,33 @@ so there are no model figures.
 | EN | input | CMOS level of the VIN domain; low turns the bias off and pulls the pass gate to VIN |
 | MODE | input | CMOS level of the VIN domain; low selects low-power mode, high selects fast mode |
 
+## Operating conditions
+
+| Condition | Low-power mode | Fast mode |
+|---|---|---|
+| Input voltage VIN | 1.5 to 1.98 V | 1.5 to 1.98 V |
+| Temperature | -40 to 85 C | -40 to 85 C |
+| Load current | 0 to 1 mA | 0 to 10 mA |
+| Load step | not specified | 1 to 9 mA with 100 ns edges, from the ready time on |
+| MODE | low (0 V) | high (VIN) |
+| EN | high (VIN) to regulate, low (0 V) to turn off | the same |
+| REF | 0.9 V | 0.9 V |
+| Output capacitor | 100 pF of cap_mim_m3_1 on chip, no external capacitor | the same |
+
+Every testbench drives REF from 0.9 V through 10 kOhm, and EN and MODE from 0 V or VIN through 1 kOhm with
+1 ns edges. Levels between the rails are not characterised. The phase-margin rows cover 10 uA to 1 mA in
+low-power mode and 0.1 to 10 mA in fast mode. Lighter loads are covered by the accuracy rows only.
+
 ## Operation
 
 The output is 1.2 V times 0.9 V over REF. The divider is a plain three-quarter tap of four equal units.
 
-MODE scales the bias currents of the first stage by about four (tail, 2 to 8.5 uA, and common-gate branch,
-30 to 134 uA), and turns on a sink of about 120 uA on VOUT that keeps the pass device's least current up in fast
-mode. A change of MODE while the regulator runs goes through slow, shaped edges, so the loop stays settled
-through it. The supply current reaches 90 % of its fast-mode value 136 us after MODE rises at tt, 291 us
-at ss_cold and 73 us at ff_hot (no load; copies of the sign-off run's modeswitch runs with the supply
-current saved, core extracted). Its first step of about 10 % comes within 1 us.
+MODE scales the bias currents of the first stage by about four (as sized, the tail from 2 to 8 uA and the
+common-gate branch from 30 to 130 uA), and turns on a sink of about 120 uA on VOUT that keeps the pass
+device's least current up in fast mode. A change of MODE while the regulator runs goes through slow, shaped
+edges, so the loop stays settled through it. At 1 mA the supply current has moved 10 % of the way to its
+fast-mode value 98 us after MODE rises and 90 % after 136 us. After MODE falls it is 90 % of the way down
+after 191 us (mode_change plot deck at tt, extracted, commit 89c0c46).
 
 | Fast-mode ready time | After | Condition |
 |---|---|---|
@@ -40,13 +63,18 @@ While EN is low, and while the bias reference starts, the bias takes the level o
 enable with MODE high starts in fast mode. Loads of fast mode must wait for the ready time.
 
 With EN low the bias is off, X is pulled to VIN and the output falls to 0 V through the divider. When EN
-rises, the pass gate is let go slowly, so VOUT rises without overshoot.
+rises, the pull-up on the pass gate is released slowly. VOUT nevertheless overshoots to VIN at start-up in
+the present design, as the start-up curve shows.
+
+EN and MODE are decoded by transistors inside the bias, which is drawn with the core. There is no clocked
+logic, so no digital flow is run.
 
 ## Characteristics
 
 Worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold (1.5 V, -40 C, high R and C) and
 ff_hot (1.98 V, 85 C, low R and C), and over the input limits and temperature ends that the row asks for.
-The phase margin is the lower of two double-injection probes, one at FB and one at X.
+The phase margin is the lower of two double-injection probes, one at FB and one at X. The table is
+generated by `scripts/results.tcl` from the whole sign-off runs that it names, and is not edited by hand.
 
 <!-- results: generated by scripts/results.tcl, do not edit by hand -->
 
@@ -93,29 +121,122 @@ In dunrail, "drawn cells extracted" means that dunrail_core ran from its extract
 
 ## Curves
 
-![VOUT through the system sequence at tt](plots/system.png)
+Every curve comes from the runs that `make plots` made on commit 89c0c46, single runs at tt (1.8 V, 27 C),
+extracted. The plot decks in `benches/plots/` run through `signoff sim benches/plots.toml`, which lists the
+cells as the sign-off does, and each runs once with fast=0 (low-power mode) and once with fast=1 (fast
+mode). The loop-gain, quiescent and system curves come from the sign-off's own decks. Curves at the other
+corners, and finer sweeps of load and temperature, were not run. They are left for the model, which is not
+built yet.
+
+### Load step
+
+![Load steps in both modes](plots/load_step.png)
+
+From the load_step plot deck at tt, extracted, commit 89c0c46. The 1 to 9 mA step in fast mode undershoots
+by 71.5 mV, as does the sign-off's loadstep bench at tt (`signoff sim signoff/dunrail.toml loadstep --corner
+tt`, extracted, commit 6c41fe2, whose circuit is the same). In low-power mode a 0.1 to 1 mA step with the
+same edges undershoots by 96.6 mV. No row covers that step.
+
+### Line step
+
+![VIN step in both modes](plots/line_step.png)
+
+VIN steps between 1.5 and 1.98 V in 1 us (line_step plot deck at tt, extracted, commit 89c0c46). In fast
+mode at 10 mA VOUT rises by 20.2 mV on the rising edge and falls by 31.2 mV on the falling edge. In
+low-power mode at 1 mA it rises by 55.6 mV and falls by 128.2 mV, to 1.070 V. No row covers a line step.
+
+### Loop gain
+
+![Loop gain in low-power mode](plots/loop_gain_lp.png)
+
+![Loop gain in fast mode](plots/loop_gain_fast.png)
+
+Loop gain at FB from the double-injection probe of the stability bench, at the loads of the phase-margin
+rows (`signoff sim signoff/dunrail.toml stability --corner tt`, extracted, commit 89c0c46). The margin at FB
+is 49.6, 67.6 and 79.3 deg at 10 uA, 0.1 mA and 1 mA in low-power mode, and 51.5, 67.0 and 72.4 deg at
+0.1, 1 and 10 mA in fast mode. The unity-gain frequency is 0.73 to 1.01 MHz in low-power mode and 3.3 to
+3.7 MHz in fast mode. The probe at X, which the rows also take, is not drawn.
+
+### Supply rejection
+
+![Supply rejection in both modes](plots/supply_rejection.png)
+
+From the supply_rejection plot deck at tt, extracted, commit 89c0c46. In fast mode at 10 mA the rejection
+is 41.9 dB at 100 kHz and 13.6 dB at 1 MHz. In low-power mode at 1 mA it is 17.8 dB at 100 kHz and
+17.2 dB at 1 MHz, with a least value of 9.6 dB between 100 kHz and 10 MHz. The rejection rows hold fast
+mode only.
+
+### Load and line regulation
+
+![Load regulation in both modes](plots/load_regulation.png)
+
+The load ramps from none to the full load of the mode over 200 us (load_sweep plot deck at tt, extracted,
+commit 89c0c46). VOUT falls by 8.2 mV from no load to 10 mA in fast mode and by 9.4 mV from no load to
+1 mA in low-power mode.
+
+![Line regulation in both modes](plots/line_regulation.png)
+
+VIN ramps from 1.5 to 1.98 V over 200 us at the full load of each mode (line_sweep plot deck at tt,
+extracted, commit 89c0c46). VOUT rises by 3.3 mV in fast mode and by 4.3 mV in low-power mode.
+
+### Mode change
+
+![MODE rising and falling at 1 mA](plots/mode_change.png)
+
+MODE rises or falls at 1 mA (mode_change plot deck at tt, extracted, commit 89c0c46). From its level before
+the edge, VOUT moves by at most 9.5 mV down and 12.9 mV up when MODE rises, and 6.5 mV down and 17.2 mV up
+when it falls. The supply current less the load goes from 76.0 to 379.2 uA and back. It is averaged over
+two time steps, because the transient integration rings by about 3 uA from one step to the next.
+
+### Start-up
+
+![Start-up from a VIN ramp and from EN](plots/startup.png)
+
+Two regulators loaded by 120 kOhm (startup plot deck at tt, extracted, commit 89c0c46). VOUT first reaches
+1.164 V (3 % below 1.2 V) 12.1 us after VIN starts its 10 us ramp in low-power mode and 11.2 us in fast
+mode, and 3.9 us and 3.0 us after EN rises. It then overshoots to VIN before it settles. VOUT stays
+above 1.236 V for 8.1 us in low-power mode and 2.3 us in fast mode after the VIN ramp, and for 7.7 us and
+1.6 us after EN.
+
+### Quiescent current
+
+![Quiescent current against temperature](plots/quiescent.png)
+
+The quiescent bench of the sign-off at -40, -10, 27, 55 and 85 C (`signoff sim benches/plots.toml
+quiescent_temperature --corner tt --at temp=-40,-10,27,55,85`, extracted, commit 89c0c46). With no load,
+divider included, the regulator draws 66.9 uA at -40 C and 83.5 uA at 85 C in low-power mode, and 317.8 uA
+and 429.8 uA in fast mode. The specification's quiescent rows hold only at 27 C, where the run gives
+76.0 and 379.1 uA.
+
+### System sequence
+
+![VOUT through the system sequence](plots/system.png)
 
 Enable, low-power mode at 10 uA and 1 mA, fast mode at 1 mA, 10 mA and 0.1 mA, and back to low-power mode
-(system bench, tt). The load edges of 100 ns run off the scale; the settled levels and both mode edges show.
+(`signoff sim signoff/dunrail.toml system --corner tt`, extracted, commit 89c0c46). The load edges of
+100 ns run off the scale. The settled levels and both mode edges show.
 
-![Load step](plots/loadstep.png)
-
-![Loop gain at FB](plots/loopgain.png)
-
-![Supply rejection](plots/psrr.png)
-
-These four curves were drawn by `make plots` (gnuplot) from the schematic sign-off run made before the
-core was drawn and the first stage reworked, and have not been redrawn since. They show the shape of the
-earlier design's behaviour, not the figures in the table above.
+### Layout
 
 ![Layout of the core](plots/layout.png)
 
-The drawn core (bias, first stage and Cc), about 351 by 396 um, from the GDS that `make layout` writes
-(`make layout-plot`, 2026-12-25).
+The drawn core (bias, first stage and Cc), 351 by 396 um in the GDS that `make layout` wrote on commit
+6c41fe2, drawn by `make layout-plot`. The layout script has not changed since the picture was drawn.
 
 ## Behaviour outside the rows
 
+- VOUT overshoots to VIN at start-up, for about 8 us in low-power mode at tt after a VIN ramp or EN, as the
+  start-up curve shows. The system bench at tt shows it too (VOUT above 1.236 V for 7.7 us from 3.9 us
+  after EN, peak 1.80 V, `signoff sim signoff/dunrail.toml system --corner tt`, extracted, commit 89c0c46),
+  although its start-up row is met. The startup plot deck with every cell from the schematic, in
+  low-power mode with 10 uA current sinks as loads (commit afeb473), also reached 1.80 V. No row limits the
+  overshoot, and it has not been traced.
+- A VIN step from 1.98 to 1.5 V in 1 us pulls VOUT down by 128 mV in low-power mode at 1 mA (line_step
+  plot deck at tt, extracted, commit 89c0c46).
+- Hot, the quiescent current is above what the specification allows at 27 C: 83.5 uA in low-power mode
+  and 429.8 uA in fast mode at 85 C, against 80 and 400 uA (quiescent_temperature at tt, extracted, commit
+  89c0c46).
 - Load edges of 100 ns between 10 uA and 1 mA in low-power mode, and from 10 mA to 0.1 mA in fast mode,
-  are not specified; only the 1 to 9 mA step of fast mode is.
+  are not specified. Only the 1 to 9 mA step of fast mode is.
 - The crossings of the ranges (ss hot, ff cold, ff hot at 1.5 V, passives against transistors) are
-  recorded, failures too, in `doc/crossings.md`.
+  recorded, failures too, in the Crossings note.
