@@ -123,11 +123,16 @@ make plots   # outside CI: the datasheet's curves, from single runs at tt with t
 The project needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, GNU make, the sky130A PDK
 under `PDK_ROOT` and the sign-off command `signoff`, which runs the DRC, LVS and extraction of the drawn
 core as well as the benches. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-item that failed is listed in `signoff/pending`. `make plots` runs the plot decks of `benches/plots.toml`
-and a few sign-off benches at tt (about seven minutes on two cores), then draws the curves in `doc/plots/` with
-gnuplot (Debian package gnuplot-nox). It stops with an error when gnuplot or a run's data is missing. CI
-never draws the curves, so gnuplot is not needed there. The pictures are committed, and the runs stay
-under `build/signoff/plots_*`.
+item that failed is listed in `signoff/pending`.
+
+The results tables of this README and of the datasheet are written from whole sign-off runs by
+`tclsh scripts/results.tcl FILE "RUN" CONFIG SPEC_DIR ...`, with one configuration and its
+`build/signoff/NAME/spec` folder a pair, and `-schematic` before a pair that ran with `--schematic`.
+
+`make plots` runs the plot decks of `benches/plots.toml` and a few sign-off benches at tt (about seven
+minutes on two cores), then draws the curves in `doc/plots/` with gnuplot (Debian package gnuplot-nox). It
+stops with an error when gnuplot or the data of a run is missing. CI never draws the curves, so gnuplot is
+not needed there. The pictures are committed, and the runs stay under `build/signoff/plots_*`.
 
 ## Layout of the project
 
