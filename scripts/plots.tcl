@@ -256,7 +256,7 @@ unset multiplot
 "
 
 # QUIESCENT CURRENT
-# The quiescent bench's own figures, from the post.log of each temperature's run
+# The figures that the deck prints, from the run.log of each temperature's run
 set folders [glob -nocomplain -type d -directory [file join $runs plots_quiescent spec quiescent_temperature] tt_temp_*]
 if {[llength $folders] < 3} {
     fail "[llength $folders] temperatures in [file join $runs plots_quiescent]"
@@ -267,13 +267,13 @@ foreach folder $folders {
     if {![regexp {tt_temp_(-?[0-9.]+)$} $folder -> temperature]} {
         fail "no temperature in the name of $folder"
     }
-    set channel [open [need [file join $folder post.log]]]
+    set channel [open [need [file join $folder run.log]]]
     set text [read $channel]
     close $channel
     set row [list $temperature]
     foreach figure {iq_lp_ua iq_fast_ua} {
         if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-            fail "no $figure in [file join $folder post.log]"
+            fail "no $figure in [file join $folder run.log]"
         }
         lappend row $value
     }
