@@ -23,6 +23,8 @@ tran 20n 100u
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
-echo "dev_pct worst vout.txt 1.2 90e-6 100e-6" > figures.txt
+meas tran settled avg v(vout) from=99u to=100u
+let dev_pct = abs(settled - 1.2) / 1.2 * 100
+print dev_pct
 .endc
 .end

@@ -36,9 +36,27 @@ let t_end = t_step + 20e-6
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
-echo "before_step_pct regulated vout.txt $&t_before $&t_step 1.2 3" > figures.txt
-echo "undershoot_mv undershoot vout.txt $&t_step $&t_back 1" >> figures.txt
-echo "settle_ns settle vout.txt $&t_step $&t_back 1" >> figures.txt
-echo "overshoot_mv excursion vout.txt $&t_back $&t_end" >> figures.txt
+echo "settle_ns settle vout.txt $&t_step $&t_back 1" > figures.txt
+
+* VOUT must regulate before the step
+meas tran before_high max v(vout) from=$&t_before to=$&t_step
+meas tran before_low min v(vout) from=$&t_before to=$&t_step
+let before_step_pct = max(before_high - 1.2, 1.2 - before_low) / 1.2 * 100
+print before_step_pct
+if before_step_pct > 3
+  echo "Error: VOUT is outside 3 % of 1.2 V before the step, so the step means nothing"
+end
+
+* Undershoot from the level just before the rising edge, overshoot from the level before the falling one
+let t_level = t_step - 100e-9
+let t_back_level = t_back - 100e-9
+meas tran level avg v(vout) from=$&t_level to=$&t_step
+meas tran lowest min v(vout) from=$&t_step to=$&t_back
+meas tran back_level avg v(vout) from=$&t_back_level to=$&t_back
+meas tran back_high max v(vout) from=$&t_back to=$&t_end
+meas tran back_low min v(vout) from=$&t_back to=$&t_end
+let undershoot_mv = (level - lowest) * 1e3
+let overshoot_mv = max(back_high - back_level, back_level - back_low) * 1e3
+print undershoot_mv overshoot_mv
 .endc
 .end

@@ -25,8 +25,22 @@ tran 20n 600u
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
-echo "before_edge_pct regulated vout.txt 35e-6 40e-6 1.2 3" > figures.txt
-echo "dv_mv excursion vout.txt 40e-6 600e-6" >> figures.txt
-echo "outside_ns outside vout.txt 40e-6 600e-6 1.2 3" >> figures.txt
+echo "outside_ns outside vout.txt 40e-6 600e-6 1.2 3" > figures.txt
+
+* VOUT must regulate before the edge
+meas tran before_high max v(vout) from=35u to=40u
+meas tran before_low min v(vout) from=35u to=40u
+let before_edge_pct = max(before_high - 1.2, 1.2 - before_low) / 1.2 * 100
+print before_edge_pct
+if before_edge_pct > 3
+  echo "Error: VOUT is outside 3 % of 1.2 V before the mode edge, so the excursion means nothing"
+end
+
+* Largest excursion from the level just before the edge
+meas tran level avg v(vout) from=39.9u to=40u
+meas tran after_high max v(vout) from=40u to=600u
+meas tran after_low min v(vout) from=40u to=600u
+let dv_mv = max(after_high - level, level - after_low) * 1e3
+print dv_mv
 .endc
 .end

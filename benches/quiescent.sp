@@ -23,9 +23,24 @@ set wr_singlescale
 set wr_vecnames
 wrdata supply.txt i(vsupply)
 wrdata vout.txt v(vout)
-echo "vout_lp_pct regulated vout.txt 50e-6 60e-6 1.2 3" > figures.txt
-echo "vout_fast_pct regulated vout.txt 450e-6 460e-6 1.2 3" >> figures.txt
-echo "iq_lp_ua mean supply.txt 50e-6 60e-6 -1e6" >> figures.txt
-echo "iq_fast_ua mean supply.txt 450e-6 460e-6 -1e6" >> figures.txt
+
+* VOUT in each sample
+meas tran vout_lp_high max v(vout) from=50u to=60u
+meas tran vout_lp_low min v(vout) from=50u to=60u
+meas tran vout_fast_high max v(vout) from=450u to=460u
+meas tran vout_fast_low min v(vout) from=450u to=460u
+let vout_lp_pct = max(vout_lp_high - 1.2, 1.2 - vout_lp_low) / 1.2 * 100
+let vout_fast_pct = max(vout_fast_high - 1.2, 1.2 - vout_fast_low) / 1.2 * 100
+print vout_lp_pct vout_fast_pct
+if (vout_lp_pct > 3) | (vout_fast_pct > 3)
+  echo "Error: VOUT is outside 3 % of 1.2 V where the current is taken, so the bias did not start"
+end
+
+* Supply current, flowing out of the source's positive node
+meas tran supply_lp avg i(vsupply) from=50u to=60u
+meas tran supply_fast avg i(vsupply) from=450u to=460u
+let iq_lp_ua = -supply_lp * 1e6
+let iq_fast_ua = -supply_fast * 1e6
+print iq_lp_ua iq_fast_ua
 .endc
 .end

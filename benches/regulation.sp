@@ -27,7 +27,29 @@ tran 20n 220u 0 200n
 set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
-echo "lp_dev_pct worst vout.txt 1.2 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6" > figures.txt
-echo "fast_dev_pct worst vout.txt 1.2 150e-6 160e-6 170e-6 180e-6 190e-6 200e-6 210e-6 220e-6" >> figures.txt
+
+* Settled level, the last 1 us of each load
+meas tran lp_0 avg v(vout) from=39u to=40u
+meas tran lp_10u avg v(vout) from=59u to=60u
+meas tran lp_100u avg v(vout) from=79u to=80u
+meas tran lp_1m avg v(vout) from=99u to=100u
+meas tran fast_1m avg v(vout) from=159u to=160u
+meas tran fast_10m avg v(vout) from=179u to=180u
+meas tran fast_100u avg v(vout) from=199u to=200u
+meas tran fast_0 avg v(vout) from=219u to=220u
+* Indexed, because compose takes the values as printed, to six digits
+let lp_settled = vector(4)
+let lp_settled[0] = lp_0
+let lp_settled[1] = lp_10u
+let lp_settled[2] = lp_100u
+let lp_settled[3] = lp_1m
+let fast_settled = vector(4)
+let fast_settled[0] = fast_1m
+let fast_settled[1] = fast_10m
+let fast_settled[2] = fast_100u
+let fast_settled[3] = fast_0
+let lp_dev_pct = vecmax(abs(lp_settled - 1.2)) / 1.2 * 100
+let fast_dev_pct = vecmax(abs(fast_settled - 1.2)) / 1.2 * 100
+print lp_dev_pct fast_dev_pct
 .endc
 .end

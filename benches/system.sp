@@ -26,6 +26,22 @@ set wr_singlescale
 set wr_vecnames
 wrdata vout.txt v(vout)
 echo "start_us band vout.txt 20e-6 80e-6 1.2 3" > figures.txt
-echo "vout_dev_pct worst vout.txt 1.2 70e-6 80e-6 130e-6 140e-6 590e-6 600e-6 630e-6 640e-6 670e-6 680e-6 1080e-6 1090e-6" >> figures.txt
+
+* Settled level, the last 1 us of each load and mode
+meas tran settled_10u avg v(vout) from=79u to=80u
+meas tran settled_1m avg v(vout) from=139u to=140u
+meas tran settled_fast_1m avg v(vout) from=599u to=600u
+meas tran settled_fast_10m avg v(vout) from=639u to=640u
+meas tran settled_fast_100u avg v(vout) from=679u to=680u
+meas tran settled_100u avg v(vout) from=1089u to=1090u
+let settled = vector(6)
+let settled[0] = settled_10u
+let settled[1] = settled_1m
+let settled[2] = settled_fast_1m
+let settled[3] = settled_fast_10m
+let settled[4] = settled_fast_100u
+let settled[5] = settled_100u
+let vout_dev_pct = vecmax(abs(settled - 1.2)) / 1.2 * 100
+print vout_dev_pct
 .endc
 .end

@@ -191,8 +191,9 @@ the pass device, divider and output capacitor are schematic.
        core_startup uses the row's 10 % band, starts in both modes, reads the core's own current (its REF
        and FB come from 0.9 V, not from the core's supply) and loads X with the kit's pass device, so the
        same deck serves the drawn core alone.
-     - The measurement code's tests hold a non-regulating case for each bench (tcltest, run by
-       ``make test``); ``bias_startup``: 19.69 us at ss_cold on the drawn core, met
+     - The tests of the benches' control sections (run in ngspice on stand-in sources) and of the
+       start-up measure hold a non-regulating case for each bench (tcltest, run by ``make test``);
+       ``bias_startup``: 19.69 us at ss_cold on the drawn core, met
    * - DR-15
      - Thin margins for layout: 45.9 deg at ss_cold in low-power mode, 10.8 mV of output per uA of error
        at X, Cc's bottom plate on A.

@@ -291,89 +291,7 @@ proc measure::loop_figures {frequencies gains} {
     return $figures
 }
 
-# SETTLING AND ACCURACY
-
-proc measure::settle {path t0 tolerance} {
-    lassign [read_signal $path] times values
-    if {$t0 <= [lindex $times 0] || $t0 >= [lindex $times end]} {
-        error "T0 $t0 is outside the record"
-    }
-    set before {}
-    foreach t $times v $values {
-        if {$t < $t0} {
-            lappend before $v
-        }
-    }
-    if {[llength $before] < 5} {
-        error "fewer than 5 points before T0"
-    }
-    set before [lrange $before end-4 end]
-    set start [expr {([lindex $before 0] + [lindex $before 1] + [lindex $before 2] + [lindex $before 3] + [lindex $before 4]) / 5.0}]
-
-    set final [final_value $times $values]
-    set band [expr {abs($final) * $tolerance / 100.0}]
-    set entry [last_entry $times $values $t0 [expr {$final - $band}] [expr {$final + $band}]]
-
-    set lowest {}
-    foreach t $times v $values {
-        if {$t >= $t0 && ($lowest eq "" || $v < $lowest)} {
-            set lowest $v
-        }
-    }
-    return [dict create settle_ns [expr {($entry - $t0) * 1e9}] undershoot_mv [expr {($start - $lowest) * 1e3}]]
-}
-
-proc measure::worst {path target windows} {
-    lassign [read_signal $path] times values
-    if {[llength $windows] == 0 || [llength $windows] % 2} {
-        error "windows must be start and stop pairs, got '$windows'"
-    }
-    foreach value [concat $target $windows] {
-        if {![string is double -strict $value]} {
-            error "'$value' is not a number"
-        }
-    }
-    if {$target == 0} {
-        error "the target must not be zero"
-    }
-    set worst -1.0
-    set index -1
-    set number 0
-    foreach {start stop} $windows {
-        if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
-            error "window $number ($start to $stop) is outside the record"
-        }
-        set settled [mean $times $values [expr {$stop - 0.1 * ($stop - $start)}] $stop]
-        set deviation [expr {abs($settled - $target) / abs($target) * 100.0}]
-        if {$deviation > $worst} {
-            set worst $deviation
-            set index $number
-        }
-        incr number
-    }
-    return [dict create dev_pct $worst worst_window $index]
-}
-
-proc measure::startup {path t95 low high} {
-    lassign [read_signal $path] times values
-    set magnitudes {}
-    foreach v $values {
-        lappend magnitudes [expr {abs($v)}]
-    }
-    if {$t95 < [lindex $times 0] || $t95 >= [lindex $times end]} {
-        error "T95 $t95 is outside the record"
-    }
-    set final [final_value $times $magnitudes]
-    if {$final < $low || $final > $high} {
-        error "final supply current [format %.4g $final] A is outside \[$low, $high\], so the core did not start"
-    }
-    set entry [last_entry $times $magnitudes $t95 [expr {0.9 * $final}] [expr {1.1 * $final}]]
-    return [dict create start_us [expr {($entry - $t95) * 1e6}]]
-}
-
-# BENCH FIGURES
-# A deck writes figures.txt beside its data, one figure a line: NAME KIND ARGUMENTS. Files are
-# named relative to the run folder, and lower and later take figures named on earlier lines.
+# SETTLING AND START-UP
 
 proc measure::window {path t0 t1} {
     lassign [read_signal $path] times values
@@ -382,36 +300,21 @@ proc measure::window {path t0 t1} {
     }
     set inside_times {}
     set inside_values {}
-    set before {}
     foreach t $times v $values {
-        if {$t < $t0} {
-            lappend before $v
-        } elseif {$t <= $t1} {
+        if {$t >= $t0 && $t <= $t1} {
             lappend inside_times $t
             lappend inside_values $v
         }
     }
-    if {[llength $before] < 5 || [llength $inside_times] < 10} {
-        error "too few points around the window $t0 to $t1 in [file tail $path]"
+    if {[llength $inside_times] < 10} {
+        error "too few points in the window $t0 to $t1 of [file tail $path]"
     }
-    set before [lrange $before end-4 end]
-    set start [expr {([lindex $before 0] + [lindex $before 1] + [lindex $before 2] + [lindex $before 3] + [lindex $before 4]) / 5.0}]
-    return [list $start $inside_times $inside_values]
-}
-
-# largest excursion from the value just before T0, in mV
-proc measure::excursion {path t0 t1} {
-    lassign [window $path $t0 $t1] start times values
-    set largest 0.0
-    foreach v $values {
-        set largest [expr {max($largest, abs($v - $start))}]
-    }
-    return [expr {$largest * 1e3}]
+    return [list $inside_times $inside_values]
 }
 
 # time after T0 of the last entry into TARGET +- TOL_PCT, in us; the signal must end inside
 proc measure::band {path t0 t1 target tolerance} {
-    lassign [window $path $t0 $t1] start times values
+    lassign [window $path $t0 $t1] times values
     set low [expr {$target * (1 - $tolerance / 100.0)}]
     set high [expr {$target * (1 + $tolerance / 100.0)}]
     if {[lindex $values end] < $low || [lindex $values end] > $high} {
@@ -420,17 +323,13 @@ proc measure::band {path t0 t1 target tolerance} {
     return [expr {([last_entry $times $values $t0 $low $high] - $t0) * 1e6}]
 }
 
-# settling to TOL_PCT of the value at the end of the window, and the undershoot, from T0
-proc measure::step {path t0 t1 tolerance} {
-    lassign [window $path $t0 $t1] start times values
+# time after T0 of the last entry into TOL_PCT of the value at the end of the window, in ns
+proc measure::settle {path t0 t1 tolerance} {
+    lassign [window $path $t0 $t1] times values
     set final [final_value $times $values]
     set band [expr {abs($final) * $tolerance / 100.0}]
     set entry [last_entry $times $values $t0 [expr {$final - $band}] [expr {$final + $band}]]
-    set lowest [lindex $values 0]
-    foreach v $values {
-        set lowest [expr {min($lowest, $v)}]
-    }
-    return [dict create settle_ns [expr {($entry - $t0) * 1e9}] undershoot_mv [expr {($start - $lowest) * 1e3}]]
+    return [expr {($entry - $t0) * 1e9}]
 }
 
 # total time between T0 and T1 spent outside TARGET +- TOL_PCT, in ns
@@ -460,23 +359,29 @@ proc measure::outside {path t0 t1 target tolerance} {
     return [expr {$total * 1e9}]
 }
 
-# largest deviation from TARGET between T0 and T1, in %; a bench whose output is not regulated
-# there measured nothing, so it fails
-proc measure::regulated {path t0 t1 target tolerance} {
+# Supply current's magnitude from T95 to its last entry into 10 % of its final value, in us. A final
+# current outside [LOW, HIGH] means that the core did not start, so there is no value.
+proc measure::startup {path t95 low high} {
     lassign [read_signal $path] times values
-    lassign [span $times $values $t0 $t1 [file tail $path]] - inside
-    if {$target == 0} {
-        error "the target must not be zero"
+    set magnitudes {}
+    foreach v $values {
+        lappend magnitudes [expr {abs($v)}]
     }
-    set worst 0.0
-    foreach v $inside {
-        set worst [expr {max($worst, abs($v - $target) / abs($target) * 100.0)}]
+    if {$t95 < [lindex $times 0] || $t95 >= [lindex $times end]} {
+        error "T95 $t95 is outside the record"
     }
-    if {$worst > $tolerance} {
-        error "[file tail $path] is [format %.2f $worst] % off $target between $t0 and $t1, outside $tolerance %, so the output does not regulate"
+    set final [final_value $times $magnitudes]
+    if {$final < $low || $final > $high} {
+        error "final supply current [format %.4g $final] A is outside \[$low, $high\], so the core did not start"
     }
-    return $worst
+    set entry [last_entry $times $magnitudes $t95 [expr {0.9 * $final}] [expr {1.1 * $final}]]
+    return [expr {($entry - $t95) * 1e6}]
 }
+
+# BENCH FIGURES
+# What ngspice's meas and let cannot give: settling into a band and the double-injection loop gain. A deck
+# writes figures.txt beside its data, one figure a line: NAME KIND ARGUMENTS. Files are named relative to
+# the run folder, and lower and later take figures named on earlier lines.
 
 proc measure::figures {folder} {
     set path [file join $folder figures.txt]
@@ -511,23 +416,6 @@ proc measure::figures {folder} {
             }
         }
         switch -- $kind {
-            worst {
-                if {[llength $numbers] < 3} {error "figures.txt:$number: worst FILE TARGET START STOP ..."}
-                set value [dict get [worst $file [lindex $numbers 0] [lrange $numbers 1 end]] dev_pct]
-            }
-            excursion {
-                if {[llength $numbers] != 2} {error "figures.txt:$number: excursion FILE T0 T1"}
-                set value [excursion $file {*}$numbers]
-            }
-            regulated {
-                if {[llength $numbers] != 4} {error "figures.txt:$number: regulated FILE T0 T1 TARGET TOL_PCT"}
-                set value [regulated $file {*}$numbers]
-            }
-            mean {
-                if {[llength $numbers] != 3} {error "figures.txt:$number: mean FILE T0 T1 SCALE"}
-                lassign [read_signal $file] times values
-                set value [expr {[mean $times $values {*}[lrange $numbers 0 1]] * [lindex $numbers 2]}]
-            }
             band {
                 if {[llength $numbers] != 4} {error "figures.txt:$number: band FILE T0 T1 TARGET TOL_PCT"}
                 set value [band $file {*}$numbers]
@@ -536,13 +424,13 @@ proc measure::figures {folder} {
                 if {[llength $numbers] != 4} {error "figures.txt:$number: outside FILE T0 T1 TARGET TOL_PCT"}
                 set value [outside $file {*}$numbers]
             }
-            settle - undershoot {
-                if {[llength $numbers] != 3} {error "figures.txt:$number: $kind FILE T0 T1 TOL_PCT"}
-                set value [dict get [step $file {*}$numbers] [dict get {settle settle_ns undershoot undershoot_mv} $kind]]
+            settle {
+                if {[llength $numbers] != 3} {error "figures.txt:$number: settle FILE T0 T1 TOL_PCT"}
+                set value [settle $file {*}$numbers]
             }
             startup {
                 if {[llength $numbers] != 3} {error "figures.txt:$number: startup FILE T95 LOW HIGH"}
-                set value [dict get [startup $file {*}$numbers] start_us]
+                set value [startup $file {*}$numbers]
             }
             pm - gm - ugf {
                 if {[llength $arguments] != 2} {error "figures.txt:$number: $kind VFILE IFILE"}
@@ -587,9 +475,14 @@ proc measure::print {figures names} {
 }
 
 proc measure::main {arguments} {
-    set usage "usage: tclsh scripts/measure.tcl loopgain VFILE IFILE | settle FILE T0 TOL_PCT | worst FILE TARGET START STOP ... | startup FILE T95 LOW HIGH | later A B | figures DIR | bode VFILE IFILE"
+    set usage "usage: tclsh scripts/measure.tcl figures DIR | loopgain VFILE IFILE | bode VFILE IFILE"
     set arguments [lassign $arguments command]
     switch -- $command {
+        figures {
+            if {[llength $arguments] != 1} {error $usage}
+            lassign [figures [lindex $arguments 0]] values order
+            print $values $order
+        }
         loopgain {
             if {[llength $arguments] != 2} {error $usage}
             set figures [loop_figures {*}[loop_gain {*}$arguments]]
@@ -598,26 +491,6 @@ proc measure::main {arguments} {
             }
             print $figures {ugf_hz pm_deg gm_db dc_gain_db}
         }
-        settle {
-            if {[llength $arguments] != 3} {error $usage}
-            lassign $arguments path t0 tolerance
-            print [settle $path [number $t0 T0] [number $tolerance TOL_PCT]] {settle_ns undershoot_mv}
-        }
-        worst {
-            if {[llength $arguments] < 3} {error $usage}
-            set windows [concat {*}[lrange $arguments 2 end]]
-            print [worst [lindex $arguments 0] [number [lindex $arguments 1] TARGET] $windows] {dev_pct worst_window}
-        }
-        startup {
-            if {[llength $arguments] != 4} {error $usage}
-            lassign $arguments path t95 low high
-            print [startup $path [number $t95 T95] [number $low LOW] [number $high HIGH]] start_us
-        }
-        figures {
-            if {[llength $arguments] != 1} {error $usage}
-            lassign [figures [lindex $arguments 0]] values order
-            print $values $order
-        }
         bode {
             if {[llength $arguments] != 2} {error $usage}
             lassign [loop_gain {*}$arguments] frequencies gains
@@ -625,11 +498,6 @@ proc measure::main {arguments} {
             foreach f $frequencies magnitude $magnitudes phase $phases {
                 puts [format "%.6e %.4f %.3f" $f $magnitude $phase]
             }
-        }
-        later {
-            if {[llength $arguments] != 2} {error $usage}
-            lassign $arguments a b
-            print [dict create value [expr {max([number $a A], [number $b B])}]] value
         }
         default {
             error $usage

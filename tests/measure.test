@@ -207,8 +207,8 @@ test loopgain-11 {garbled line fails} -body {
 
 # SETTLE
 # 1.2 V before T0 = 1 us, then 1.2 - 0.1 exp(-(t - T0)/50 ns). The 1 % band is
-# 12 mV, so the last exit is at 50 ns * ln(0.1/0.012) = 106.0 ns, the 2 % band
-# gives 50 ns * ln(0.1/0.024) = 71.4 ns, and the undershoot is 100 mV.
+# 12 mV, so the last exit is at 50 ns * ln(0.1/0.012) = 106.0 ns, and the 2 % band
+# gives 50 ns * ln(0.1/0.024) = 71.4 ns.
 
 proc first_order {name step} {
     set times {}
@@ -226,87 +226,35 @@ proc first_order {name step} {
 }
 
 test settle-1 {first-order recovery, 1 % band} -body {
-    set figures [measure::settle [first_order under.txt -0.1] 1e-6 1]
-    list [format %.1f [dict get $figures settle_ns]] [format %.1f [dict get $figures undershoot_mv]]
-} -result {106.0 100.0}
+    format %.1f [measure::settle [first_order under.txt -0.1] 1e-6 3e-6 1]
+} -result 106.0
 
 test settle-2 {a 2 % band settles earlier} -body {
-    format %.1f [dict get [measure::settle [first_order under.txt -0.1] 1e-6 2] settle_ns]
+    format %.1f [measure::settle [first_order under.txt -0.1] 1e-6 3e-6 2]
 } -result 71.4
 
-test settle-3 {overshoot settles through the upper edge and has no undershoot} -body {
-    set figures [measure::settle [first_order over.txt 0.1] 1e-6 1]
-    list [format %.1f [dict get $figures settle_ns]] [expr {abs([dict get $figures undershoot_mv]) < 0.01}]
-} -result {106.0 1}
+test settle-3 {overshoot settles through the upper edge} -body {
+    format %.1f [measure::settle [first_order over.txt 0.1] 1e-6 3e-6 1]
+} -result 106.0
 
 test settle-4 {a flat record settles at once} -body {
-    dict get [measure::settle [first_order flat.txt 0.0] 1e-6 1] settle_ns
+    measure::settle [first_order flat.txt 0.0] 1e-6 3e-6 1
 } -result 0.0
 
 test settle-5 {a record that ends outside the band fails} -body {
-    set times {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9}
-    set values {1.2 1.2 1.2 1.2 1.2 1.2 1.1 1.2 1.2 1.2 1.0}
-    lassign [run settle [write_signal tail.txt $times $values] 5.5e-9 1] status output
-    list $status [regexp {outside the band at the end} $output]
+    set times {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9 11e-9 12e-9}
+    set values {1.2 1.2 1.2 1.2 1.2 1.2 1.1 1.2 1.2 1.2 1.2 1.2 1.0}
+    list [catch {measure::settle [write_signal tail.txt $times $values] 1e-9 12e-9 1} message] \
+        [regexp {outside the band at the end} $message]
 } -result {1 1}
 
-test settle-6 {command prints both figures} -body {
-    lassign [run settle [first_order under.txt -0.1] 1e-6 1] status output
-    list $status [regexp {^settle_ns = (\S+)\nundershoot_mv = (\S+)$} $output -> settle under] \
-        [format %.1f $settle] [format %.1f $under]
-} -result {0 1 106.0 100.0}
-
-test settle-7 {missing file, extra column and garbled line fail} -body {
+test settle-6 {missing file, extra column, garbled line and a window outside the record fail} -body {
     set extra [write_file extra.txt "time a b\n0 1 2\n1 1 2\n"]
-    list [lindex [run settle [file join [temporaryDirectory] absent.txt] 0 1] 0] \
-        [lindex [run settle $extra 0.5 1] 0] \
-        [lindex [run settle [file join $cases garbled_signal.txt] 1e-9 1] 0]
-} -result {1 1 1}
-
-# WORST
-# Windows of 0.95 ms from 0 and from 1 ms. Each level starts with a 0.5 ms excursion to 1.5 V, so only
-# the last 10 % shows the settled value: 1.23 V (2.5 % off 1.2 V) in one window and
-# 1.188 V (1.0 % off) in the other.
-
-proc windows_signal {name first second} {
-    set times {}
-    set values {}
-    foreach {start level} [list 0.0 $first 1e-3 $second] {
-        for {set k 0} {$k < 100} {incr k} {
-            set t [expr {$start + $k * 1e-5}]
-            lappend times $t
-            lappend values [expr {$k < 50 ? 1.5 : $level}]
-        }
-    }
-    lappend times 2e-3
-    lappend values $second
-    write_signal $name $times $values
-}
-
-test worst-1 {larger error in the first window} -body {
-    set figures [measure::worst [windows_signal high_first.txt 1.23 1.188] 1.2 {0 0.95e-3 1e-3 1.95e-3}]
-    list [format %.3f [dict get $figures dev_pct]] [dict get $figures worst_window]
-} -result {2.500 0}
-
-test worst-2 {larger error in the second window} -body {
-    set figures [measure::worst [windows_signal high_second.txt 1.188 1.23] 1.2 {0 0.95e-3 1e-3 1.95e-3}]
-    list [format %.3f [dict get $figures dev_pct]] [dict get $figures worst_window]
-} -result {2.500 1}
-
-test worst-3 {low side error is counted as a magnitude} -body {
-    set figures [measure::worst [windows_signal low.txt 1.17 1.206] 1.2 {0 0.95e-3 1e-3 1.95e-3}]
-    list [format %.3f [dict get $figures dev_pct]] [dict get $figures worst_window]
-} -result {2.500 0}
-
-test worst-4 {command takes the windows as one list or as words} -body {
-    set path [windows_signal high_second.txt 1.188 1.23]
-    list [run worst $path 1.2 {0 0.95e-3 1e-3 1.95e-3}] [run worst $path 1.2 0 0.95e-3 1e-3 1.95e-3]
-} -result [lrepeat 2 [list 0 "dev_pct = 2.5\nworst_window = 1"]]
-
-test worst-5 {a window outside the record or an odd list fails} -body {
-    set path [windows_signal high_first.txt 1.23 1.188]
-    list [lindex [run worst $path 1.2 {0 0.95e-3 1e-3 3e-3}] 0] [lindex [run worst $path 1.2 {0 0.95e-3 1e-3}] 0]
-} -result {1 1}
+    list [catch {measure::settle [file join [temporaryDirectory] absent.txt] 0 1 1}] \
+        [catch {measure::settle $extra 0 1 1}] \
+        [catch {measure::settle [file join $cases garbled_signal.txt] 1e-9 3e-9 1}] \
+        [catch {measure::settle [first_order under.txt -0.1] 1e-6 4e-6 1}]
+} -result {1 1 1 1}
 
 # STARTUP
 # The supply current is negative (into the source). Before 2 us it is 1 uA, then
@@ -332,36 +280,26 @@ proc startup_signal {name shape} {
 }
 
 test startup-1 {rising first-order current} -body {
-    format %.3f [dict get [measure::startup [startup_signal rise.txt rise] 1e-6 40e-6 60e-6] start_us]
+    format %.3f [measure::startup [startup_signal rise.txt rise] 1e-6 40e-6 60e-6]
 } -result 3.282
 
 test startup-2 {falling from an overshoot: 1 us + 1 us * ln(5)} -body {
-    format %.3f [dict get [measure::startup [startup_signal over.txt over] 1e-6 40e-6 60e-6] start_us]
+    format %.3f [measure::startup [startup_signal over.txt over] 1e-6 40e-6 60e-6]
 } -result 2.609
 
 test startup-3 {a current already in the band gives zero} -body {
-    dict get [measure::startup [startup_signal steady.txt steady] 1e-6 40e-6 60e-6] start_us
+    measure::startup [startup_signal steady.txt steady] 1e-6 40e-6 60e-6
 } -result 0.0
 
 test startup-4 {a core that never started gives no value} -body {
-    lassign [run startup [startup_signal dead.txt dead] 1e-6 40e-6 60e-6] status output
-    list $status [regexp {did not start} $output] [regexp {start_us} $output]
-} -result {1 1 0}
-
-test startup-5 {missing file and garbled line fail} -body {
-    list [lindex [run startup [file join [temporaryDirectory] absent.txt] 1e-6 40e-6 60e-6] 0] \
-        [lindex [run startup [file join $cases garbled_signal.txt] 1e-9 0 1] 0]
+    list [catch {measure::startup [startup_signal dead.txt dead] 1e-6 40e-6 60e-6} message] \
+        [regexp {did not start} $message]
 } -result {1 1}
 
-# LATER
-
-test later-1 {the larger of two numbers in either order} -body {
-    list [run later 3.5 1.25] [run later 1.25 3.5]
-} -result [lrepeat 2 [list 0 "value = 3.5"]]
-
-test later-2 {a word that is not a number fails} -body {
-    lindex [run later 3.5 soon] 0
-} -result 1
+test startup-5 {missing file and garbled line fail} -body {
+    list [catch {measure::startup [file join [temporaryDirectory] absent.txt] 1e-6 40e-6 60e-6}] \
+        [catch {measure::startup [file join $cases garbled_signal.txt] 1e-9 0 1}]
+} -result {1 1}
 
 # BODE TABLE
 
@@ -401,45 +339,43 @@ proc dip_signal {folder} {
     lappend ::written [file join $folder vout.txt]
 }
 
-test figures-1 {excursion, band and settle of a known dip} -body {
+test figures-1 {band and settle of a known dip} -body {
     set folder [figure_folder {
-        "dip_mv excursion vout.txt 9e-6 29e-6"
         "back_us band vout.txt 10e-6 29e-6 1.2 1"
         "settle_ns settle vout.txt 10e-6 29e-6 1"
-        "under_mv undershoot vout.txt 10e-6 29e-6 1"
     }]
     dip_signal $folder
     lassign [measure::figures $folder] values order
-    # the first sample after the edge is at 10.01 us: 50 mV exp(-0.01) = 49.5 mV of excursion and undershoot
-    # band: 0.05 exp(-t/1us) = 12 mV at t = ln(50/12) us = 1.427 us; settle to 1 % of 1.2 V is the same
-    list $order [format %.1f [dict get $values dip_mv]] [format %.2f [dict get $values back_us]] \
-        [format %.0f [dict get $values settle_ns]] [format %.1f [dict get $values under_mv]]
-} -result {{dip_mv back_us settle_ns under_mv} 49.5 1.43 1427 49.5}
+    # 0.05 exp(-t/1us) = 12 mV at t = ln(50/12) us = 1.427 us; settling to 1 % of 1.2 V is the same
+    list $order [format %.2f [dict get $values back_us]] [format %.0f [dict get $values settle_ns]]
+} -result {{back_us settle_ns} 1.43 1427}
 
-test figures-2 {the step after the window does not count, a later window sees it} -body {
+test figures-2 {the step after the window does not count, a later window settles to it} -body {
     set folder [figure_folder {
-        "inside_mv excursion vout.txt 20e-6 29e-6"
-        "across_mv excursion vout.txt 20e-6 35e-6"
+        "inside_ns settle vout.txt 20e-6 29e-6 1"
+        "across_ns settle vout.txt 10e-6 40e-6 1"
     }]
     dip_signal $folder
     lassign [measure::figures $folder] values order
-    # at 20 us the dip is 0.05 exp(-10) = 2.3 uV; across 30 us the +30 mV step shows
-    list [format %.2f [dict get $values inside_mv]] [format %.1f [dict get $values across_mv]]
-} -result {0.00 30.0}
+    # Before 30 us the record sits within 1 % of 1.2 V. Across the +30 mV step the final value is 1.23 V,
+    # whose band starts at 1.2177 V, crossed 17.7/30 of the way through the 10 ns edge: 30.0059 us.
+    list [format %.0f [dict get $values inside_ns]] [format %.0f [dict get $values across_ns]]
+} -result {0 20006}
 
 test figures-3 {lower and later take either order} -body {
     set folder [figure_folder {
-        "a_mv excursion vout.txt 9e-6 29e-6"
-        "b_mv excursion vout.txt 20e-6 35e-6"
-        "low1 lower a_mv b_mv"
-        "low2 lower b_mv a_mv"
-        "late1 later a_mv b_mv"
-        "late2 later b_mv a_mv"
+        "a_us band vout.txt 10e-6 29e-6 1.2 1"
+        "b_us band vout.txt 10e-6 29e-6 1.2 3"
+        "low1 lower a_us b_us"
+        "low2 lower b_us a_us"
+        "late1 later a_us b_us"
+        "late2 later b_us a_us"
     }]
     dip_signal $folder
     lassign [measure::figures $folder] values order
-    lmap name {low1 low2 late1 late2} {format %.1f [dict get $values $name]}
-} -result {30.0 30.0 49.5 49.5}
+    # 3 %: 36 mV at ln(50/36) us = 0.329 us
+    lmap name {low1 low2 late1 late2} {format %.3f [dict get $values $name]}
+} -result {0.329 0.329 1.427 1.427}
 
 test figures-4 {band fails when the signal ends outside it} -body {
     set folder [figure_folder {"back_us band vout.txt 10e-6 35e-6 1.2 1"}]
@@ -464,14 +400,14 @@ test figures-7 {time outside the band, below it and above it} -body {
 test figures-5 {garbled, unknown and missing inputs fail} -body {
     set results {}
     foreach lines {
-        {"Dip excursion vout.txt 9e-6 29e-6"}
-        {"dip_mv wobble vout.txt 9e-6 29e-6"}
-        {"dip_mv excursion vout.txt 9e-6 soon"}
-        {"dip_mv excursion vout.txt 9e-6"}
-        {"low lower dip_mv other_mv"}
-        {"dip_mv excursion missing.txt 9e-6 29e-6"}
-        {"dip_mv excursion vout.txt 9e-6 29e-3"}
-        {"dip_mv excursion vout.txt 9e-6 29e-6" "dip_mv excursion vout.txt 9e-6 29e-6"}
+        {"Back band vout.txt 10e-6 29e-6 1.2 1"}
+        {"back_us wobble vout.txt 10e-6 29e-6 1.2 1"}
+        {"back_us band vout.txt 10e-6 soon 1.2 1"}
+        {"back_us band vout.txt 10e-6 29e-6 1.2"}
+        {"low lower back_us other_us"}
+        {"back_us band missing.txt 10e-6 29e-6 1.2 1"}
+        {"back_us band vout.txt 10e-6 29e-3 1.2 1"}
+        {"back_us band vout.txt 10e-6 29e-6 1.2 1" "back_us band vout.txt 10e-6 29e-6 1.2 1"}
         {""}
     } {
         set folder [figure_folder $lines]
@@ -485,14 +421,154 @@ test figures-5 {garbled, unknown and missing inputs fail} -body {
 } -result {1 1 1 1 1 1 1 1 1 1}
 
 test figures-6 {the command line prints one line a figure} -body {
-    set folder [figure_folder {"dip_mv excursion vout.txt 9e-6 29e-6"}]
+    set folder [figure_folder {"settle_ns settle vout.txt 10e-6 29e-6 1"}]
     dip_signal $folder
     run figures $folder
-} -result {0 {dip_mv = 49.5025}}
+} -match glob -result {0 {settle_ns = 1427.1*}}
 
-# BENCHES THAT MUST REGULATE
-# Each case reads the figure lines that the bench's deck writes, so the deck's own windows are tested.
-# A bench whose output is not regulated where it measures must give no figure at all.
+# BENCH DECKS
+# Each case runs the bench's own control section in ngspice on a stand-in circuit: piecewise sources that
+# give VOUT, the supply current and the step's time a known shape. A deck that echoes an ngspice Error:
+# line gives no figure, as in the sign-off.
+
+proc control_section {bench} {
+    set channel [open [file join $::root benches $bench.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?w)^\.control$.*^\.endc$} $text control]} {
+        error "benches/$bench.sp has no control section"
+    }
+    return $control
+}
+
+# ngspice's pwl from corners {t v t v ...}
+proc pwl {corners} {
+    return "pwl([join $corners])"
+}
+
+proc deck_case {bench stand_in names} {
+    set folder [file join [temporaryDirectory] deck_case]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel "Stand-in for the $bench bench\n$stand_in\n[control_section $bench]\n.end"
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    if {$status || [regexp {(?n)^Error:} $output]} {
+        return fails
+    }
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)} $output] {
+        dict set values $name $value
+    }
+    if {[file exists [file join $folder figures.txt]]} {
+        if {[catch {measure::figures $folder} result]} {
+            return fails
+        }
+        set values [dict merge $values [lindex $result 0]]
+    }
+    set text {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            return [list fails "no $name"]
+        }
+        lappend text $name [format %.2f [dict get $values $name]]
+    }
+    return $text
+}
+
+# REGULATION
+# The last 1 us of each load's 20 us counts. A spike of 300 mV early in a window must not.
+
+proc regulation_case {lp fast} {
+    set corners {0 0 20u 1.2}
+    foreach level $lp stop {40 60 80 100} {
+        lappend corners [expr {$stop - 19}]u 1.2 [expr {$stop - 15}]u 1.5 [expr {$stop - 14}]u $level ${stop}u $level
+    }
+    lappend corners 120u 1.2
+    foreach level $fast stop {160 180 200 220} {
+        lappend corners [expr {$stop - 19}]u 1.2 [expr {$stop - 15}]u 1.5 [expr {$stop - 14}]u $level ${stop}u $level
+    }
+    deck_case regulation "vvout vout 0 [pwl $corners]" {lp_dev_pct fast_dev_pct}
+}
+
+test regulation-1 {worst settled error of each mode, above or below 1.2 V} -body {
+    regulation_case {1.2 1.23 1.2 1.188} {1.17 1.2 1.2 1.212}
+} -result {lp_dev_pct 2.50 fast_dev_pct 2.50}
+
+test regulation-2 {the larger error counts in either order} -body {
+    list [regulation_case {1.188 1.2 1.2 1.23} {1.2 1.212 1.17 1.2}] \
+        [regulation_case {1.206 1.2 1.2 1.2} {1.2 1.2 1.2 1.2}]
+} -result {{lp_dev_pct 2.50 fast_dev_pct 2.50} {lp_dev_pct 0.50 fast_dev_pct 0.00}}
+
+# QUIESCENT
+# Low-power from 10 to 100 us at 63.6 uA and fast from 110 us at 386.4 uA. The current source draws from the
+# supply node, so the supply's current is negative, as in the bench.
+
+proc quiescent_case {lp_vout fast_vout} {
+    set stand_in "vvout vout 0 [pwl [list 0 0 10u $lp_vout 100u $lp_vout 110u $fast_vout 460u $fast_vout]]
+vsupply supply 0 0
+isupply supply 0 [pwl {0 0 10u 63.6u 100u 63.6u 110u 386.4u 460u 386.4u}]"
+    deck_case quiescent $stand_in {vout_lp_pct vout_fast_pct iq_lp_ua iq_fast_ua}
+}
+
+test quiescent-1 {both currents of a regulating run} -body {
+    quiescent_case 1.19 1.21
+} -result {vout_lp_pct 0.83 vout_fast_pct 0.83 iq_lp_ua 63.60 iq_fast_ua 386.40}
+
+test quiescent-2 {no figure when the bias never started} -body {
+    quiescent_case 0.0 0.0
+} -result fails
+
+test quiescent-3 {no figure when either mode is off, in both orders} -body {
+    list [quiescent_case 1.2 1.5] [quiescent_case 1.5 1.2]
+} -result {fails fails}
+
+# LOAD STEP
+# The step at 100 us: 1.2 V before, a 60 mV dip at 100.1 us that recovers linearly by 100.5 us, so VOUT
+# enters 1 % of 1.2 V 0.42 us after the step. A 20 mV overshoot follows the falling edge at 110 us.
+
+proc loadstep_case {before} {
+    set stand_in "vtiming timing 0 100u
+rtiming timing 0 1k
+vvout vout 0 [pwl [list 0 0 20u $before 100u $before 100.1u [expr {$before - 0.06}] 100.5u 1.2 110u 1.2 110.1u 1.22 111u 1.2 120u 1.2]]"
+    deck_case loadstep $stand_in {before_step_pct undershoot_mv settle_ns overshoot_mv}
+}
+
+test loadstep-1 {undershoot, settling and overshoot of a regulating run} -body {
+    loadstep_case 1.2
+} -result {before_step_pct 0.00 undershoot_mv 60.00 settle_ns 420.00 overshoot_mv 20.00}
+
+test loadstep-2 {no figure when the loop is stuck before the step, high or low} -body {
+    list [loadstep_case 1.55] [loadstep_case 1.0]
+} -result {fails fails}
+
+# MODE SWITCH
+# MODE changes at 40 us; VOUT rises 30 mV by 45 us and is back at 60 us.
+
+proc modeswitch_case {before {peak 0.03}} {
+    set stand_in "vvout vout 0 [pwl [list 0 0 20u $before 40u $before 45u [expr {$before + $peak}] 60u $before 600u $before]]"
+    deck_case modeswitch $stand_in {before_edge_pct dv_mv outside_ns}
+}
+
+test modeswitch-1 {excursion of a regulating run, up or down} -body {
+    list [modeswitch_case 1.2] [modeswitch_case 1.2 -0.05]
+} -result {{before_edge_pct 0.00 dv_mv 30.00 outside_ns 0.00} {before_edge_pct 0.00 dv_mv 50.00 outside_ns 5600.00}}
+
+test modeswitch-2 {no figure when VOUT sits at the supply before the edge} -body {
+    modeswitch_case 1.8
+} -result fails
+
+test modeswitch-3 {no figure when VOUT sits low before the edge, or 4 % off in either direction} -body {
+    list [modeswitch_case 0.6] [modeswitch_case 1.152] [modeswitch_case 1.248]
+} -result {fails fails fails}
+
+# CORE START-UP DECK
+# The core start-up bench keeps its figure lines, which read the records that its deck writes.
 
 proc deck_lines {bench {values {}}} {
     set channel [open [file join $::root benches $bench.sp]]
@@ -503,31 +579,6 @@ proc deck_lines {bench {values {}}} {
         lappend lines [string map $values $line]
     }
     return $lines
-}
-
-# samples every STEP between corners {t v t v ...}, linear in between
-proc piecewise {folder name corners step} {
-    set times {}
-    set values {}
-    set stop [lindex $corners end-1]
-    for {set k 0} {$k * $step <= $stop * (1 + 1e-12)} {incr k} {
-        set t [expr {$k * $step}]
-        set v [lindex $corners end]
-        foreach {ta va} [lrange $corners 0 end-2] {tb vb} [lrange $corners 2 end] {
-            if {$tb eq ""} {
-                break
-            }
-            if {$t >= $ta && $t <= $tb} {
-                set v [expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $vb}]
-                break
-            }
-        }
-        lappend times $t
-        lappend values $v
-    }
-    set path [write_signal $name.$folder $times $values]
-    file copy -force $path [file join [temporaryDirectory] $folder $name]
-    lappend ::written [file join [temporaryDirectory] $folder $name]
 }
 
 proc bench_folder {lines} {
@@ -551,111 +602,6 @@ proc bench_result {folder} {
     }
     return $text
 }
-
-test regulated-1 {largest deviation in the window, above or below the target} -body {
-    set folder [bench_folder {"high_pct regulated vout.txt 10e-6 20e-6 1.2 3" "low_pct regulated vout.txt 30e-6 40e-6 1.2 3"}]
-    piecewise bench_case vout.txt {0 1.2 15e-6 1.224 25e-6 1.2 35e-6 1.17 40e-6 1.2} 0.1e-6
-    bench_result $folder
-} -result {high_pct 2.00 low_pct 2.50}
-
-test regulated-2 {outside the band on either side, or by a factor of two, fails} -body {
-    set results {}
-    foreach level {1.245 1.155 0.6 2.4} {
-        set folder [bench_folder {"pct regulated vout.txt 10e-6 20e-6 1.2 3"}]
-        piecewise bench_case vout.txt [list 0 1.2 15e-6 $level 25e-6 1.2] 0.1e-6
-        lappend results [lindex [bench_result $folder] 0]
-    }
-    set results
-} -result {fails fails fails fails}
-
-test regulated-3 {a window outside the record or a zero target fails} -body {
-    set results {}
-    foreach line {"pct regulated vout.txt 10e-6 30e-6 1.2 3" "pct regulated vout.txt 10e-6 20e-6 0 3" "pct regulated vout.txt 10e-6 20e-6 1.2"} {
-        set folder [bench_folder [list $line]]
-        piecewise bench_case vout.txt {0 1.2 25e-6 1.2} 0.1e-6
-        lappend results [lindex [bench_result $folder] 0]
-    }
-    set results
-} -result {fails fails fails}
-
-test regulated-4 {a garbled record or a missing one fails} -body {
-    set folder [bench_folder {"pct regulated vout.txt 1e-9 3e-9 1.2 3"}]
-    set first [lindex [bench_result $folder] 0]
-    file copy -force [file join $cases garbled_signal.txt] [file join $folder vout.txt]
-    list $first [lindex [bench_result $folder] 0]
-} -result {fails fails}
-
-test regulated-5 {the larger of two excursions in one window, in either order} -body {
-    set results {}
-    foreach corners {
-        {0 1.2 12e-6 1.2 13e-6 1.224 14e-6 1.2 16e-6 1.2 17e-6 1.17 18e-6 1.2 25e-6 1.2}
-        {0 1.2 12e-6 1.2 13e-6 1.17 14e-6 1.2 16e-6 1.2 17e-6 1.224 18e-6 1.2 25e-6 1.2}
-    } {
-        set folder [bench_folder {"pct regulated vout.txt 10e-6 20e-6 1.2 3"}]
-        piecewise bench_case vout.txt $corners 0.1e-6
-        lappend results {*}[bench_result $folder]
-    }
-    set results
-} -result {pct 2.50 pct 2.50}
-
-# QUIESCENT
-# Low-power from 0 to 100 us at 63.6 uA and fast from 100 us at 386.4 uA (the supply current is negative).
-
-proc quiescent_case {lp_vout fast_vout} {
-    set folder [bench_folder [deck_lines quiescent]]
-    piecewise bench_case vout.txt [list 0 0 10e-6 $lp_vout 100e-6 $lp_vout 110e-6 $fast_vout 460e-6 $fast_vout] 0.1e-6
-    piecewise bench_case supply.txt {0 0 10e-6 -63.6e-6 100e-6 -63.6e-6 110e-6 -386.4e-6 460e-6 -386.4e-6} 0.1e-6
-    bench_result $folder
-}
-
-test quiescent-1 {both currents of a regulating run} -body {
-    quiescent_case 1.19 1.21
-} -result {vout_lp_pct 0.83 vout_fast_pct 0.83 iq_lp_ua 63.60 iq_fast_ua 386.40}
-
-test quiescent-2 {no figure when the bias never started} -body {
-    lindex [quiescent_case 0.0 0.0] 0
-} -result fails
-
-test quiescent-3 {no figure when either mode is off, in both orders} -body {
-    list [lindex [quiescent_case 1.2 1.5] 0] [lindex [quiescent_case 1.5 1.2] 0]
-} -result {fails fails}
-
-# LOAD STEP
-# 1.2 V until the edge at 100 us, a 60 mV dip that recovers linearly by 100.5 us, 1.2 V after.
-
-proc loadstep_case {before} {
-    set folder [bench_folder [deck_lines loadstep {$&t_before 95e-6 $&t_step 100e-6 $&t_back 110e-6 $&t_end 120e-6}]]
-    piecewise bench_case vout.txt [list 0 0 20e-6 $before 100e-6 $before 100.1e-6 [expr {$before - 0.06}] 100.5e-6 1.2 120e-6 1.2] 5e-9
-    bench_result $folder
-}
-
-test loadstep-1 {undershoot of a regulating run} -body {
-    lrange [loadstep_case 1.2] 0 3
-} -result {before_step_pct 0.00 undershoot_mv 60.00}
-
-test loadstep-2 {no figure when the loop is stuck before the step, high or low} -body {
-    list [lindex [loadstep_case 1.55] 0] [lindex [loadstep_case 1.0] 0]
-} -result {fails fails}
-
-# MODE SWITCH
-
-proc modeswitch_case {before} {
-    set folder [bench_folder [deck_lines modeswitch]]
-    piecewise bench_case vout.txt [list 0 0 20e-6 $before 40e-6 $before 45e-6 [expr {$before + 0.03}] 60e-6 $before 600e-6 $before] 10e-9
-    bench_result $folder
-}
-
-test modeswitch-1 {excursion of a regulating run} -body {
-    modeswitch_case 1.2
-} -result {before_edge_pct 0.00 dv_mv 30.00 outside_ns 0.00}
-
-test modeswitch-2 {no figure when VOUT sits at the supply before the edge} -body {
-    lindex [modeswitch_case 1.8] 0
-} -result fails
-
-test modeswitch-3 {no figure when VOUT sits low before the edge, or 4 % off in either direction} -body {
-    list [lindex [modeswitch_case 0.6] 0] [lindex [modeswitch_case 1.152] 0] [lindex [modeswitch_case 1.248] 0]
-} -result {fails fails fails}
 
 # CORE START-UP
 # Running cores draw 40 uA in low-power and 100 uA in fast mode. Each ramped current rises from 1 uA at its
@@ -712,5 +658,7 @@ test core_startup-5 {a core that stays off after either ramp in low-power mode g
 file delete -force [file join [temporaryDirectory] bench_case]
 file delete {*}[lsort -unique $written]
 file delete -force [file join [temporaryDirectory] figures_case]
+file delete -force [file join [temporaryDirectory] deck_case]
 cleanupTests
 file delete -force $scratch
+
