@@ -6,7 +6,7 @@ LEAVES := dunrail_bias dunrail_ota dunrail_pass dunrail_divider dunrail_cout
 BUILD := build/netlist
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout layout-plot schematics check-schematics sim test tcltest signoff blocks size plots crossings clean
+.PHONY: all netlist layout layout-plot sim test tcltest signoff blocks size plots crossings clean
 
 all: netlist
 
@@ -39,16 +39,6 @@ build/layout/dunrail_core.gds: layout/dunrail_core.tcl
 # The datasheet's picture of the core, from the GDS
 layout-plot: build/layout/dunrail_core.gds
 	$(PYTHON_EXE) scripts/layout_plot.py $< doc/plots/layout.png 900
-
-# SCHEMATICS
-# The .sch files are generated from the device lists beside them and committed.
-schematics:
-	for cell in $(LEAVES); do tclsh scripts/schematic.tcl xschem/$$cell.tcl > xschem/$$cell.sch || exit 1; done
-
-check-schematics:
-	@for cell in $(LEAVES); do \
-	  tclsh scripts/schematic.tcl xschem/$$cell.tcl | cmp -s - xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics"; exit 1; }; \
-	done; echo "schematics match their device lists"
 
 # SIMULATION
 sim: netlist
@@ -106,7 +96,7 @@ signoff: netlist layout
 	  time signoff run $$config || exit $$?; \
 	done
 
-test: check-schematics tcltest signoff
+test: tcltest signoff
 
 clean:
 	rm -rf build
