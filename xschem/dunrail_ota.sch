@@ -7,6 +7,12 @@ E {}
 T {Every mirror is built from identical units, repeated where matching counts. Plain ngspice bins the kit's models on total width,
 so a wider device of the same length mirrors about 3 % off there; the kit's own mode (ngbehavior=hsa) bins per finger. Nothing here
 switches: the mode scales only the bias currents, so M10 and M11 keep their ratio to the one ICG reference through the mode edge.} -100 -720 0 0 0.25 0.25 {}
+T {LOADS AND MIRRORS} 0 -580 0 0 0.3 0.3 {}
+T {TAIL AND INPUT PAIR} 1050 280 0 0 0.3 0.3 {}
+T {SINK AT A} 60 420 0 0 0.3 0.3 {}
+T {COMMON-GATE DEVICE AND COMPENSATION} 2650 -20 0 0 0.3 0.3 {}
+T {EXTRA CURRENT THROUGH M9} 3600 10 0 0 0.3 0.3 {}
+T {VCN REPLICA} 6300 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -100 -500 0 1 {name=p1 lab=VIN}
 C {iopin.sym} -100 700 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 800 100 0 0 {name=p3 lab=REF}
