@@ -3,7 +3,7 @@
 
 # DEVICES
 # Name, kind, W, L and nf of one unit, units, and nets (D G S, the ends of a chain, or c0 c1). The
-# sizes are those of the device lists of dunrail_bias and dunrail_ota.
+# sizes are those of the schematics of dunrail_bias and dunrail_ota.
 set devices {}
 
 # Enable and mode inverters
@@ -90,7 +90,7 @@ append devices {
 }
 
 # First stage: tail, input pair, loads and mirrors
-# The device list gives M1 and M2 as W 40 nf 4, drawn here as two halves each for the ABBA pair.
+# The schematic gives M1 and M2 as W 40 nf 4, drawn here as two halves each for the ABBA pair.
 append devices {
     MT     nfet_01v8      4     4     1  6   {itail itail VSS}
     M0     nfet_01v8      4     4     1  6   {tail itail VSS}
