@@ -52,7 +52,7 @@ common-gate branch from 30 to 130 uA), and turns on a sink of about 120 uA on VO
 device's least current up in fast mode. A change of MODE while the regulator runs goes through slow, shaped
 edges, so the loop stays settled through it. At 1 mA the supply current has moved 10 % of the way to its
 fast-mode value 98 us after MODE rises and 90 % after 136 us. After MODE falls it is 90 % of the way down
-after 191 us (mode_change plot deck at tt, extracted, commit 89c0c46).
+after 191 us (mode_change plot deck at tt, extracted, commit 221d525).
 
 | Fast-mode ready time | After | Condition |
 |---|---|---|
@@ -121,10 +121,10 @@ In dunrail, "drawn cells extracted" means that dunrail_core ran from its extract
 
 ## Curves
 
-Every curve comes from the runs that `make plots` made on commit 89c0c46, single runs at tt (1.8 V, 27 C),
+Every curve comes from the runs that `make plots` made on commit 221d525, single runs at tt (1.8 V, 27 C),
 extracted. The plot decks in `benches/plots/` run through `signoff sim benches/plots.toml`, which lists the
 cells as the sign-off does, and each runs once with fast=0 (low-power mode) and once with fast=1 (fast
-mode). The loop-gain, quiescent and system curves come from the sign-off's own decks. Curves at the other
+mode). The loop-gain and system curves come from the sign-off's own decks. Curves at the other
 corners, and finer sweeps of load and temperature, were not run. They are left for the model, which is not
 built yet.
 
@@ -132,16 +132,16 @@ built yet.
 
 ![Load steps in both modes](plots/load_step.png)
 
-From the load_step plot deck at tt, extracted, commit 89c0c46. The 1 to 9 mA step in fast mode undershoots
+From the load_step plot deck at tt, extracted, commit 221d525. The 1 to 9 mA step in fast mode undershoots
 by 71.5 mV, as does the sign-off's loadstep bench at tt (`signoff sim signoff/dunrail.toml loadstep --corner
-tt`, extracted, commit 6c41fe2, whose circuit is the same). In low-power mode a 0.1 to 1 mA step with the
-same edges undershoots by 96.6 mV. No row covers that step.
+tt`, extracted, commit 6c41fe2). In low-power mode a 0.1 to 1 mA step with the same edges undershoots by
+96.6 mV. No row covers that step.
 
 ### Line step
 
 ![VIN step in both modes](plots/line_step.png)
 
-VIN steps between 1.5 and 1.98 V in 1 us (line_step plot deck at tt, extracted, commit 89c0c46). In fast
+VIN steps between 1.5 and 1.98 V in 1 us (line_step plot deck at tt, extracted, commit 221d525). In fast
 mode at 10 mA VOUT rises by 20.2 mV on the rising edge and falls by 31.2 mV on the falling edge. In
 low-power mode at 1 mA it rises by 55.6 mV and falls by 128.2 mV, to 1.070 V. No row covers a line step.
 
@@ -152,7 +152,7 @@ low-power mode at 1 mA it rises by 55.6 mV and falls by 128.2 mV, to 1.070 V. No
 ![Loop gain in fast mode](plots/loop_gain_fast.png)
 
 Loop gain at FB from the double-injection probe of the stability bench, at the loads of the phase-margin
-rows (`signoff sim signoff/dunrail.toml stability --corner tt`, extracted, commit 89c0c46). The margin at FB
+rows (`signoff sim signoff/dunrail.toml stability --corner tt`, extracted, commit 221d525). The margin at FB
 is 49.6, 67.6 and 79.3 deg at 10 uA, 0.1 mA and 1 mA in low-power mode, and 51.5, 67.0 and 72.4 deg at
 0.1, 1 and 10 mA in fast mode. The unity-gain frequency is 0.73 to 1.01 MHz in low-power mode and 3.3 to
 3.7 MHz in fast mode. The probe at X, which the rows also take, is not drawn.
@@ -161,7 +161,7 @@ is 49.6, 67.6 and 79.3 deg at 10 uA, 0.1 mA and 1 mA in low-power mode, and 51.5
 
 ![Supply rejection in both modes](plots/supply_rejection.png)
 
-From the supply_rejection plot deck at tt, extracted, commit 89c0c46. In fast mode at 10 mA the rejection
+From the supply_rejection plot deck at tt, extracted, commit 221d525. In fast mode at 10 mA the rejection
 is 41.9 dB at 100 kHz and 13.6 dB at 1 MHz. In low-power mode at 1 mA it is 17.8 dB at 100 kHz and
 17.2 dB at 1 MHz, with a least value of 9.6 dB between 100 kHz and 10 MHz. The rejection rows hold fast
 mode only.
@@ -171,19 +171,19 @@ mode only.
 ![Load regulation in both modes](plots/load_regulation.png)
 
 The load ramps from none to the full load of the mode over 200 us (load_sweep plot deck at tt, extracted,
-commit 89c0c46). VOUT falls by 8.2 mV from no load to 10 mA in fast mode and by 9.4 mV from no load to
+commit 221d525). VOUT falls by 8.2 mV from no load to 10 mA in fast mode and by 9.4 mV from no load to
 1 mA in low-power mode.
 
 ![Line regulation in both modes](plots/line_regulation.png)
 
 VIN ramps from 1.5 to 1.98 V over 200 us at the full load of each mode (line_sweep plot deck at tt,
-extracted, commit 89c0c46). VOUT rises by 3.3 mV in fast mode and by 4.3 mV in low-power mode.
+extracted, commit 221d525). VOUT rises by 3.3 mV in fast mode and by 4.3 mV in low-power mode.
 
 ### Mode change
 
 ![MODE rising and falling at 1 mA](plots/mode_change.png)
 
-MODE rises or falls at 1 mA (mode_change plot deck at tt, extracted, commit 89c0c46). From its level before
+MODE rises or falls at 1 mA (mode_change plot deck at tt, extracted, commit 221d525). From its level before
 the edge, VOUT moves by at most 9.5 mV down and 12.9 mV up when MODE rises, and 6.5 mV down and 17.2 mV up
 when it falls. The supply current less the load goes from 76.0 to 379.2 uA and back. It is averaged over
 two time steps, because the transient integration rings by about 3 uA from one step to the next.
@@ -192,7 +192,7 @@ two time steps, because the transient integration rings by about 3 uA from one s
 
 ![Start-up from a VIN ramp and from EN](plots/startup.png)
 
-Two regulators loaded by 120 kOhm (startup plot deck at tt, extracted, commit 89c0c46). VOUT first reaches
+Two regulators loaded by 120 kOhm (startup plot deck at tt, extracted, commit 221d525). VOUT first reaches
 1.164 V (3 % below 1.2 V) 12.1 us after VIN starts its 10 us ramp in low-power mode and 11.2 us in fast
 mode, and 3.9 us and 3.0 us after EN rises. It then overshoots to VIN before it settles. VOUT stays
 above 1.236 V for 8.1 us in low-power mode and 2.3 us in fast mode after the VIN ramp, and for 7.7 us and
@@ -202,8 +202,9 @@ above 1.236 V for 8.1 us in low-power mode and 2.3 us in fast mode after the VIN
 
 ![Quiescent current against temperature](plots/quiescent.png)
 
-The quiescent bench of the sign-off at -40, -10, 27, 55 and 85 C (`signoff sim benches/plots.toml
-quiescent_temperature --corner tt --at temp=-40,-10,27,55,85`, extracted, commit 89c0c46). With no load,
+The quiescent_temperature plot deck, which reads the supply current with no load in each mode as the
+sign-off's quiescent bench does, at -40, -10, 27, 55 and 85 C (`signoff sim benches/plots.toml
+quiescent_temperature --corner tt --at temp=-40,-10,27,55,85`, extracted, commit 221d525). With no load,
 divider included, the regulator draws 66.9 uA at -40 C and 83.5 uA at 85 C in low-power mode, and 317.8 uA
 and 429.8 uA in fast mode. The specification's quiescent rows hold only at 27 C, where the run gives
 76.0 and 379.1 uA.
@@ -213,7 +214,7 @@ and 429.8 uA in fast mode. The specification's quiescent rows hold only at 27 C,
 ![VOUT through the system sequence](plots/system.png)
 
 Enable, low-power mode at 10 uA and 1 mA, fast mode at 1 mA, 10 mA and 0.1 mA, and back to low-power mode
-(`signoff sim signoff/dunrail.toml system --corner tt`, extracted, commit 89c0c46). The load edges of
+(`signoff sim signoff/dunrail.toml system --corner tt`, extracted, commit 221d525). The load edges of
 100 ns run off the scale. The settled levels and both mode edges show.
 
 ### Layout
@@ -221,21 +222,22 @@ Enable, low-power mode at 10 uA and 1 mA, fast mode at 1 mA, 10 mA and 0.1 mA, a
 ![Layout of the core](plots/layout.png)
 
 The drawn core (bias, first stage and Cc), 351 by 396 um in the GDS that `make layout` wrote on commit
-6c41fe2, drawn by `make layout-plot`. The layout script has not changed since the picture was drawn.
+221d525, drawn by `make layout-plot`. The layout script has changed only in its comments since the picture
+was drawn.
 
 ## Behaviour outside the rows
 
 - VOUT overshoots to VIN at start-up, for about 8 us in low-power mode at tt after a VIN ramp or EN, as the
   start-up curve shows. The system bench at tt shows it too (VOUT above 1.236 V for 7.7 us from 3.9 us
-  after EN, peak 1.80 V, `signoff sim signoff/dunrail.toml system --corner tt`, extracted, commit 89c0c46),
+  after EN, peak 1.80 V, `signoff sim signoff/dunrail.toml system --corner tt`, extracted, commit 221d525),
   although its start-up row is met. The startup plot deck with every cell from the schematic, in
   low-power mode with 10 uA current sinks as loads (commit afeb473), also reached 1.80 V. No row limits the
   overshoot, and it has not been traced.
 - A VIN step from 1.98 to 1.5 V in 1 us pulls VOUT down by 128 mV in low-power mode at 1 mA (line_step
-  plot deck at tt, extracted, commit 89c0c46).
+  plot deck at tt, extracted, commit 221d525).
 - Hot, the quiescent current is above what the specification allows at 27 C: 83.5 uA in low-power mode
   and 429.8 uA in fast mode at 85 C, against 80 and 400 uA (quiescent_temperature at tt, extracted, commit
-  89c0c46).
+  221d525).
 - Load edges of 100 ns between 10 uA and 1 mA in low-power mode, and from 10 mA to 0.1 mA in fast mode,
   are not specified. Only the 1 to 9 mA step of fast mode is.
 - The crossings of the ranges (ss hot, ff cold, ff hot at 1.5 V, passives against transistors) are
