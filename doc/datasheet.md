@@ -45,7 +45,7 @@ low-power mode and 0.1 to 10 mA in fast mode. Lighter loads are covered by the a
 
 ## Operation
 
-The output is 1.2 V times 0.9 V over REF. The divider is a plain three-quarter tap of four equal units.
+The output is four thirds of REF, so 1.2 V for REF at 0.9 V. The divider is a plain three-quarter tap of four equal units.
 
 MODE scales the bias currents of the first stage by about four (as sized, the tail from 2 to 8 uA and the
 common-gate branch from 30 to 130 uA), and turns on a sink of about 120 uA on VOUT that keeps the pass
