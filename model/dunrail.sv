@@ -1,0 +1,364 @@
+// Real-number model of the Dunrail regulator, with its parameters read from block simulations.
+
+`timescale 1ns / 1ps
+
+module dunrail (
+  input  real  vin,
+  input  real  iload,  // A, drawn from VOUT
+  input  logic en,
+  input  logic mode,
+  output real  vout,
+  output real  vx,
+  output real  iin,    // A, drawn from VIN
+  output real  bias    // 0 in low-power mode, 1 in fast mode
+);
+  // TIME STEP
+  // 10 ps, fixed. The fastest pole is that of A, Cc / gm_cg (1.5 ns in fast mode at ff_hot), and the local
+  // loop crosses over near 100 MHz (1.6 ns), so each time constant spans 150 steps or more and the load's
+  // 100 ns edge spans 10,000. Forward Euler is within 1 % of the step's own answer there.
+  localparam real STEP = 20e-12;
+
+  // PARAMETER FILE
+  // Lines of "name value". Every name that the model asks for must be there, or the run stops.
+  string names[$];
+  real values[$];
+  integer hint = 0;
+  string line_name;
+  real line_value;
+  integer file, code;
+
+  task load(input string path);
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open parameter file %s", path);
+    while (!$feof(file)) begin
+      code = $fscanf(file, "%s %f\n", line_name, line_value);
+      if (code != 2) $fatal(1, "unreadable line in %s after %0d parameters", path, names.size());
+      names.push_back(line_name);
+      values.push_back(line_value);
+    end
+    $fclose(file);
+  endtask
+
+  // The search starts where the last one ended, because the table is read in the file's order.
+  function real parameter_value(input string name);
+    integer count, index;
+    count = names.size();
+    for (integer k = 0; k < count; k++) begin
+      index = (hint + k) % count;
+      if (names[index] == name) begin
+        hint = index + 1;
+        return values[index];
+      end
+    end
+    $fatal(1, "missing parameter %s", name);
+    return 0.0;
+  endfunction
+
+  // BIAS, LOW-POWER AND FAST
+  real tail[2];           // first-stage tail current
+  real cg[2];             // M10 and M11, four times ICG
+  real offset[2];         // net current into X at balance, X at x_hold
+  real gm[2];             // pair transconductance, into X
+  real gx[2];             // conductance at X
+  real cx_stage[2];       // capacitance of the stage at X
+  real tau_a[2];          // Cc / gm_cg, the time constant of A
+  real tau_pair[2];       // lag of the pair's current at X, mirrors and input RC
+  real bleed[2];          // sink on VOUT
+  real core[2];           // supply current of bias and first stage
+
+  // RAMP OF THE BIAS AFTER A MODE EDGE, TIMES OF 10, 50 AND 90 %
+  real rise[3];
+  real fall[3];
+
+  // LOOP
+  real vref, beta, g_divider, x_hold, x_floor, cc, c_load, c_gate, c_gd;
+
+  // PASS DEVICE TABLE
+  // Drain current of MP on a grid of Vsg and Vsd, interpolated in both.
+  real vsg_step, vsd_step;
+  integer vsg_count, vsd_count;
+  real drain_table[];
+
+  real va;                // A, M9's source, from its balanced level
+  real lagging;           // the pair's difference current as it reaches X and A
+
+  // Values at the present bias level
+  real level = -1;
+  real itail, icg, istage, gm1, gx1, i9_balance, overdrive, ibleed, icore, k11, k12, k21, k22, pair_share;
+  real mode_edge_time;
+  real bias_start;
+  logic mode_now;
+  logic running = 0;
+
+  function automatic real mix(input real low_power, input real fast, input real level);
+    return low_power + (fast - low_power) * level;
+  endfunction
+
+  function automatic real pass_current(input real vsg, input real vsd);
+    real u, w, fu, fw;
+    integer i, j;
+    if (vsg <= 0.0 || vsd <= 0.0) return 0.0;
+    u = vsg / vsg_step;
+    w = vsd / vsd_step;
+    i = $rtoi(u);
+    j = $rtoi(w);
+    if (i > vsg_count - 2) i = vsg_count - 2;
+    if (j > vsd_count - 2) j = vsd_count - 2;
+    fu = u - i;
+    fw = w - j;
+    return (1 - fu) * (1 - fw) * drain_table[j * vsg_count + i] + fu * (1 - fw) * drain_table[j * vsg_count + i + 1]
+         + (1 - fu) * fw * drain_table[(j + 1) * vsg_count + i] + fu * fw * drain_table[(j + 1) * vsg_count + i + 1];
+  endfunction
+
+  // Share of the ramp done at ELAPSED after the edge, through the measured points
+  function automatic real ramp(input real elapsed, input real t10, input real t50, input real t90);
+    real end_time;
+    end_time = t90 + (t90 - t50) / 4;
+    if (elapsed <= 0) return 0;
+    if (elapsed < t10) return 0.1 * elapsed / t10;
+    if (elapsed < t50) return 0.1 + 0.4 * (elapsed - t10) / (t50 - t10);
+    if (elapsed < t90) return 0.5 + 0.4 * (elapsed - t50) / (t90 - t50);
+    if (elapsed < end_time) return 0.9 + 0.1 * (elapsed - t90) / (end_time - t90);
+    return 1;
+  endfunction
+
+  // FIRST STAGE
+  // X at DC for a given VOUT: the stage's net current, pair plus offset, flows into gx
+  function automatic real x_at_dc(input real level, input real out);
+    real itail, x;
+    itail = mix(tail[0], tail[1], level);
+    x = x_hold + (itail * $tanh(mix(gm[0], gm[1], level) * (beta * out - vref) / itail)
+                  + mix(offset[0], offset[1], level)) / mix(gx[0], gx[1], level);
+    if (x < x_floor) x = x_floor;
+    if (x > vin) x = vin;
+    return x;
+  endfunction
+
+  // DC OPERATING POINT
+  // VOUT where the current that MP gives at the stage's X meets the load, bleed and divider.
+  task automatic settle_dc(input real level);
+    real low, high, middle, net;
+    low = 0.0;
+    high = vin;
+    repeat (60) begin
+      middle = (low + high) / 2;
+      net = pass_current(vin - x_at_dc(level, middle), vin - middle)
+            - iload - mix(bleed[0], bleed[1], level) - g_divider * middle;
+      if (net > 0) low = middle;
+      else high = middle;
+    end
+    vout = (low + high) / 2;
+    vx = x_at_dc(level, vout);
+    va = 0;
+    lagging = itail * $tanh(gm1 * (beta * vout - vref) / itail);
+  endtask
+
+  // PARAMETERS
+  initial begin
+    string path;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
+    load(path);
+    foreach (tail[m]) begin
+      string name;
+      name = m ? "fast" : "lp";
+      tail[m] = parameter_value({"tail_", name});
+      cg[m] = parameter_value({"cg_", name});
+      offset[m] = parameter_value({"offset_", name});
+      gm[m] = parameter_value({"gm1_", name});
+      gx[m] = parameter_value({"gx_", name});
+      cx_stage[m] = parameter_value({"cx_", name});
+      tau_a[m] = parameter_value({"tau_a_", name});
+      tau_pair[m] = parameter_value({"tau_pair_", name});
+      bleed[m] = parameter_value({"bleed_", name});
+      core[m] = parameter_value({"core_", name});
+    end
+    rise[0] = parameter_value("ramp_rise_10");
+    rise[1] = parameter_value("ramp_rise_50");
+    rise[2] = parameter_value("ramp_rise_90");
+    fall[0] = parameter_value("ramp_fall_10");
+    fall[1] = parameter_value("ramp_fall_50");
+    fall[2] = parameter_value("ramp_fall_90");
+    vref = parameter_value("vref");
+    beta = parameter_value("beta");
+    g_divider = 1.0 / parameter_value("r_divider");
+    x_hold = parameter_value("x_hold");
+    x_floor = parameter_value("x_floor");
+    cc = parameter_value("cc");
+    c_load = parameter_value("c_load");
+    c_gate = parameter_value("c_gate");
+    c_gd = parameter_value("c_gd");
+    vsg_step = parameter_value("pass_vsg_step");
+    vsd_step = parameter_value("pass_vsd_step");
+    vsg_count = $rtoi(parameter_value("pass_vsg_count"));
+    vsd_count = $rtoi(parameter_value("pass_vsd_count"));
+    drain_table = new[vsg_count * vsd_count];
+    for (integer j = 0; j < vsd_count; j++)
+      for (integer i = 0; i < vsg_count; i++)
+        drain_table[j * vsg_count + i] = parameter_value($sformatf("pass_id_%0d_%0d", j, i));
+
+    // Start settled in the mode that MODE selects, as the bias does when EN rises. The bench sets its
+    // inputs at time 0, so they are read a step later.
+    #(STEP * 1e9);
+    mode_now = mode;
+    bias = mode ? 1.0 : 0.0;
+    bias_start = bias;
+    mode_edge_time = -1.0;
+    set_level(bias);
+    settle_dc(bias);
+    running = 1;
+  end
+
+  // BIAS LEVEL
+  // Everything that moves with the mode is worked out again only when the bias level moves.
+
+  task set_level(input real new_level);
+    real cxg, det;
+    level = new_level;
+    itail = mix(tail[0], tail[1], level);
+    icg = mix(cg[0], cg[1], level);
+    istage = icg + mix(offset[0], offset[1], level);
+    gm1 = mix(gm[0], gm[1], level);
+    gx1 = mix(gx[0], gx[1], level);
+    ibleed = mix(bleed[0], bleed[1], level);
+    icore = mix(core[0], core[1], level);
+    pair_share = STEP / mix(tau_pair[0], tau_pair[1], level);
+
+    // M9, square law about its balanced current: gm_cg = cc / tau_a, so it is cut off once A rises by its
+    // overdrive, 2 i9 / gm_cg. A's own capacitance is lumped into tau_a, so A follows VOUT through Cc above
+    // 1 / tau_a and the local loop's zero sits there.
+    i9_balance = icg + itail / 2;
+    overdrive = 2 * i9_balance * mix(tau_a[0], tau_a[1], level) / cc;
+
+    // X and VOUT, coupled by Cgd of MP: the inverse of their capacitance matrix, times the step
+    cxg = mix(cx_stage[0], cx_stage[1], level) + c_gate - c_gd;
+    det = (cxg + c_gd) * (c_load + c_gd) - c_gd * c_gd;
+    k11 = (c_load + c_gd) / det * STEP;
+    k12 = c_gd / det * STEP;
+    k21 = c_gd / det * STEP;
+    k22 = (cxg + c_gd) / det * STEP;
+  endtask
+
+  // TRANSIENT
+  real now, difference, i8, i9, ix, iout, ia, ipass, dvout, drop;
+
+  always #(STEP * 1e9) if (running) begin
+    // Mode edge: the bias moves from where it stands along the measured ramp
+    if (mode !== mode_now) begin
+      mode_now = mode;
+      mode_edge_time = $realtime * 1e-9;
+      bias_start = bias;
+    end
+    if (mode_edge_time >= 0 && bias != (mode_now ? 1.0 : 0.0)) begin
+      now = $realtime * 1e-9;
+      bias = mode_now ? bias_start + (1 - bias_start) * ramp(now - mode_edge_time, rise[0], rise[1], rise[2])
+                      : bias_start * (1 - ramp(now - mode_edge_time, fall[0], fall[1], fall[2]));
+    end
+    if (bias != level) set_level(bias);
+
+    if (!en) begin
+      // Bias off, X pulled to VIN, VOUT left to the divider and the load
+      vx = vin;
+      va = 0;
+      vout = vout - (iload + g_divider * vout) / c_load * STEP;
+      if (vout < 0) vout = 0;
+      iin = 0;
+    end else begin
+      // Pair: M6 sources (itail + difference) / 2 into X, M8 sinks (itail - difference) / 2 from A
+      difference = itail * $tanh(gm1 * (beta * vout - vref) / itail);
+      lagging = lagging + (difference - lagging) * pair_share;
+      i8 = (itail - lagging) / 2;
+      drop = 1 - va / overdrive;
+      i9 = (drop > 0 && vx > x_floor) ? i9_balance * drop * drop : 0.0;
+
+      // Net currents into X (M11, M6, M9 and the stage's conductance), into A's side of Cc, and into VOUT
+      // (MP, load, bleed, divider and Cc)
+      ix = istage + (itail + lagging) / 2 - i9 - gx1 * (vx - x_hold);
+      ia = i9 - icg - i8;
+      ipass = pass_current(vin - vx, vin - vout);
+      iout = ipass - iload - ibleed - g_divider * vout + ia;
+
+      // A moves with VOUT through Cc, less what M9 does not balance
+      dvout = k21 * ix + k22 * iout;
+      vx = vx + k11 * ix + k12 * iout;
+      vout = vout + dvout;
+      va = va + dvout + ia / cc * STEP;
+      if (vx < x_floor) vx = x_floor;
+      if (vx > vin) vx = vin;
+      iin = ipass + icore;
+    end
+  end
+endmodule
+
+// BENCH
+// One run of the model: a load step and a mode edge, both optional, with the figures that the sign-off
+// compares. Times in seconds and currents in amperes, all from plusargs.
+module dunrail_bench;
+  real vin, iload;
+  logic en, mode;
+  real vout, vx, iin, bias;
+
+  real load_low, load_high, step_at, load_edge, width, mode_at, stop;
+  integer mode_start;
+
+  dunrail dut (.vin(vin), .iload(iload), .en(en), .mode(mode), .vout(vout), .vx(vx), .iin(iin), .bias(bias));
+
+  function automatic real plusarg(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "no +%s", name);
+    return value;
+  endfunction
+
+  real vout_start, vout_step, lowest, highest_excursion, vout_mode, iin_start, now, after_step, before_step;
+
+  initial begin
+    vin = plusarg("vin");
+    load_low = plusarg("load_low");
+    load_high = plusarg("load_high");
+    step_at = plusarg("step_at");
+    load_edge = plusarg("edge");
+    width = plusarg("width");
+    mode_start = $rtoi(plusarg("mode"));
+    mode_at = plusarg("mode_at");
+    stop = plusarg("stop");
+    en = 1;
+    mode = mode_start;
+    iload = load_low;
+    #1;
+    vout_start = vout;
+    iin_start = iin;
+    vout_step = vout;
+    vout_mode = vout;
+    lowest = vout;
+    highest_excursion = 0;
+  end
+
+  // STIMULUS AND FIGURES
+  // Sampled every nanosecond; the undershoot is taken from VOUT at the start of the load_edge.
+  always #1 begin
+    now = $realtime * 1e-9;
+    after_step = now - step_at;
+    if (after_step < 0) iload = load_low;
+    else if (after_step < load_edge) iload = load_low + (load_high - load_low) * after_step / load_edge;
+    else if (after_step < width) iload = load_high;
+    else if (after_step < width + load_edge) iload = load_high - (load_high - load_low) * (after_step - width) / load_edge;
+    else iload = load_low;
+    if (after_step < 0) vout_step = vout;
+    else if (after_step < width && vout < lowest) lowest = vout;
+
+    if (mode_at >= 0 && now >= mode_at && mode == mode_start) begin
+      mode = !mode_start;
+      vout_mode = vout;
+    end
+    if (mode_at >= 0 && now >= mode_at && $abs(vout - vout_mode) > highest_excursion)
+      highest_excursion = $abs(vout - vout_mode);
+
+    if (now >= stop) begin
+      $display("model_vout_start = %.6g", vout_start);
+      $display("model_iin_start_ua = %.6g", iin_start * 1e6);
+      $display("model_vout_end = %.6g", vout);
+      $display("model_undershoot_mv = %.6g", step_at < stop ? (vout_step - lowest) * 1e3 : 0.0);
+      $display("model_mode_dv_mv = %.6g", highest_excursion * 1e3);
+      $finish;
+    end
+  end
+endmodule
