@@ -6,7 +6,7 @@ LEAVES := dunrail_bias dunrail_ota dunrail_pass dunrail_divider dunrail_cout
 BUILD := build/netlist
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout layout-plot schematics check-schematics sim test tcltest signoff blocks size plots crossings clean
+.PHONY: all netlist layout layout-plot schematics check-schematics sim test tcltest signoff blocks size plots crossings model clean
 
 all: netlist
 
@@ -93,6 +93,14 @@ crossings: netlist
 	  run regulation_$$1 regulation --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0; \
 	done; \
 	exit $$status
+
+# MODEL
+# The real-number model, for Icarus. The model bench compiles its own copy in each run folder.
+model: build/model/dunrail.vvp
+
+build/model/dunrail.vvp: model/dunrail.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $<
 
 # TESTS
 tcltest:

@@ -239,14 +239,17 @@ puts "transistor_lp_undershoot_mv = $transistor_undershoot"
 puts "lp_undershoot_error_pct = [error_pct $model_undershoot $transistor_undershoot]"
 
 # DROPOUT, FAST MODE AT 10 MA AND VIN 1.5 V
-set dropout_model [model model_dropout.log [list +vin=1.5 +load_low=10e-3 +load_high=10e-3 +step_at=-1 \
-    +edge=100e-9 +width=10e-6 +mode=1 +mode_at=-1 +stop=2e-9]]
-set dropout_transistor [simulate dropout.sp dropout.sp {transistor_vout_dropout} {}]
-set model_vout [dict get $dropout_model model_vout_start]
-set transistor_vout [dict get $dropout_transistor transistor_vout_dropout]
-puts "model_dropout_vout = $model_vout"
-puts "transistor_dropout_vout = $transistor_vout"
-puts "dropout_error_mv = [expr {1000.0 * abs($model_vout - $transistor_vout)}]"
+# Only where VIN 1.5 V is the corner's own supply, because the stage's parameters were taken at that supply
+if {abs($vdd - 1.5) < 1e-6} {
+    set dropout_model [model model_dropout.log [list +vin=$vdd +load_low=10e-3 +load_high=10e-3 +step_at=-1 \
+        +edge=100e-9 +width=10e-6 +mode=1 +mode_at=-1 +stop=2e-9]]
+    set dropout_transistor [simulate dropout.sp dropout.sp {transistor_vout_dropout} {}]
+    set model_vout [dict get $dropout_model model_vout_start]
+    set transistor_vout [dict get $dropout_transistor transistor_vout_dropout]
+    puts "model_dropout_vout = $model_vout"
+    puts "transistor_dropout_vout = $transistor_vout"
+    puts "dropout_error_mv = [expr {1000.0 * abs($model_vout - $transistor_vout)}]"
+}
 
 # QUIESCENT CURRENT
 # Supply current of the settled model with no load, in each mode

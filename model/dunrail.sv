@@ -13,9 +13,9 @@ module dunrail (
   output real  bias    // 0 in low-power mode, 1 in fast mode
 );
   // TIME STEP
-  // 10 ps, fixed. The fastest pole is that of A, Cc / gm_cg (1.5 ns in fast mode at ff_hot), and the local
-  // loop crosses over near 100 MHz (1.6 ns), so each time constant spans 150 steps or more and the load's
-  // 100 ns edge spans 10,000. Forward Euler is within 1 % of the step's own answer there.
+  // 20 ps, fixed, with forward Euler. The fastest pole is A's, Cc / gm_cg, at 2.6 ns in fast mode at ff_hot,
+  // and the local loop crosses over near 100 MHz (1.6 ns), so each spans 80 steps or more and the load's
+  // 100 ns edge spans 5,000. At tt the fast-mode undershoot moved by 0.03 % between 10 and 50 ps.
   localparam real STEP = 20e-12;
 
   // PARAMETER FILE
@@ -89,12 +89,21 @@ module dunrail (
   real bias_start;
   logic mode_now;
   logic running = 0;
+  logic ramping = 0;
+
+  // Mode edge: the bias moves from where it stands along the measured ramp
+  always @(mode) if (running && mode !== mode_now) begin
+    mode_now = mode;
+    mode_edge_time = $realtime * 1e-9;
+    bias_start = bias;
+    ramping = 1;
+  end
 
   function automatic real mix(input real low_power, input real fast, input real level);
     return low_power + (fast - low_power) * level;
   endfunction
 
-  function automatic real pass_current(input real vsg, input real vsd);
+  function real pass_current(input real vsg, input real vsd);
     real u, w, fu, fw;
     integer i, j;
     if (vsg <= 0.0 || vsd <= 0.0) return 0.0;
@@ -111,7 +120,7 @@ module dunrail (
   endfunction
 
   // Share of the ramp done at ELAPSED after the edge, through the measured points
-  function automatic real ramp(input real elapsed, input real t10, input real t50, input real t90);
+  function real ramp(input real elapsed, input real t10, input real t50, input real t90);
     real end_time;
     end_time = t90 + (t90 - t50) / 4;
     if (elapsed <= 0) return 0;
@@ -124,11 +133,9 @@ module dunrail (
 
   // FIRST STAGE
   // X at DC for a given VOUT: the stage's net current, pair plus offset, flows into gx
-  function automatic real x_at_dc(input real level, input real out);
-    real itail, x;
-    itail = mix(tail[0], tail[1], level);
-    x = x_hold + (itail * $tanh(mix(gm[0], gm[1], level) * (beta * out - vref) / itail)
-                  + mix(offset[0], offset[1], level)) / mix(gx[0], gx[1], level);
+  function automatic real x_at_dc(input real out);
+    real x;
+    x = x_hold + (itail * $tanh(gm1 * (beta * out - vref) / itail) + istage - icg) / gx1;
     if (x < x_floor) x = x_floor;
     if (x > vin) x = vin;
     return x;
@@ -136,19 +143,18 @@ module dunrail (
 
   // DC OPERATING POINT
   // VOUT where the current that MP gives at the stage's X meets the load, bleed and divider.
-  task automatic settle_dc(input real level);
+  task automatic settle_dc;
     real low, high, middle, net;
     low = 0.0;
     high = vin;
     repeat (60) begin
       middle = (low + high) / 2;
-      net = pass_current(vin - x_at_dc(level, middle), vin - middle)
-            - iload - mix(bleed[0], bleed[1], level) - g_divider * middle;
+      net = pass_current(vin - x_at_dc(middle), vin - middle) - iload - ibleed - g_divider * middle;
       if (net > 0) low = middle;
       else high = middle;
     end
     vout = (low + high) / 2;
-    vx = x_at_dc(level, vout);
+    vx = x_at_dc(vout);
     va = 0;
     lagging = itail * $tanh(gm1 * (beta * vout - vref) / itail);
   endtask
@@ -204,7 +210,7 @@ module dunrail (
     bias_start = bias;
     mode_edge_time = -1.0;
     set_level(bias);
-    settle_dc(bias);
+    settle_dc;
     running = 1;
   end
 
@@ -239,21 +245,17 @@ module dunrail (
   endtask
 
   // TRANSIENT
-  real now, difference, i8, i9, ix, iout, ia, ipass, dvout, drop;
+  real now, difference, i8, i9, ix, iout, ia, ipass, dvout, drop, grid_u, grid_w;
+  integer grid_i, grid_j, grid_k;
 
   always #(STEP * 1e9) if (running) begin
-    // Mode edge: the bias moves from where it stands along the measured ramp
-    if (mode !== mode_now) begin
-      mode_now = mode;
-      mode_edge_time = $realtime * 1e-9;
-      bias_start = bias;
-    end
-    if (mode_edge_time >= 0 && bias != (mode_now ? 1.0 : 0.0)) begin
+    if (ramping) begin
       now = $realtime * 1e-9;
       bias = mode_now ? bias_start + (1 - bias_start) * ramp(now - mode_edge_time, rise[0], rise[1], rise[2])
                       : bias_start * (1 - ramp(now - mode_edge_time, fall[0], fall[1], fall[2]));
+      ramping = bias != (mode_now ? 1.0 : 0.0);
+      set_level(bias);
     end
-    if (bias != level) set_level(bias);
 
     if (!en) begin
       // Bias off, X pulled to VIN, VOUT left to the divider and the load
@@ -268,13 +270,28 @@ module dunrail (
       lagging = lagging + (difference - lagging) * pair_share;
       i8 = (itail - lagging) / 2;
       drop = 1 - va / overdrive;
-      i9 = (drop > 0 && vx > x_floor) ? i9_balance * drop * drop : 0.0;
+      i9 = drop > 0 ? i9_balance * drop * drop : 0.0;
 
       // Net currents into X (M11, M6, M9 and the stage's conductance), into A's side of Cc, and into VOUT
       // (MP, load, bleed, divider and Cc)
       ix = istage + (itail + lagging) / 2 - i9 - gx1 * (vx - x_hold);
       ia = i9 - icg - i8;
-      ipass = pass_current(vin - vx, vin - vout);
+      // MP from its table, as pass_current but written out for speed
+      grid_u = (vin - vx) / vsg_step;
+      grid_w = (vin - vout) / vsd_step;
+      if (grid_u <= 0 || grid_w <= 0) ipass = 0;
+      else begin
+        grid_i = $rtoi(grid_u);
+        grid_j = $rtoi(grid_w);
+        if (grid_i > vsg_count - 2) grid_i = vsg_count - 2;
+        if (grid_j > vsd_count - 2) grid_j = vsd_count - 2;
+        grid_u = grid_u - grid_i;
+        grid_w = grid_w - grid_j;
+        grid_k = grid_j * vsg_count + grid_i;
+        ipass = (1 - grid_w) * (drain_table[grid_k] + grid_u * (drain_table[grid_k + 1] - drain_table[grid_k]))
+              + grid_w * (drain_table[grid_k + vsg_count]
+                          + grid_u * (drain_table[grid_k + vsg_count + 1] - drain_table[grid_k + vsg_count]));
+      end
       iout = ipass - iload - ibleed - g_divider * vout + ia;
 
       // A moves with VOUT through Cc, less what M9 does not balance
@@ -308,7 +325,8 @@ module dunrail_bench;
     return value;
   endfunction
 
-  real vout_start, vout_step, lowest, highest_excursion, vout_mode, iin_start, now, after_step, before_step;
+  real vout_start, vout_step, lowest, highest_excursion, vout_mode, iin_start, now, after_step;
+  real vx_last, x_rate_up;
 
   initial begin
     vin = plusarg("vin");
@@ -330,6 +348,8 @@ module dunrail_bench;
     vout_mode = vout;
     lowest = vout;
     highest_excursion = 0;
+    vx_last = vx;
+    x_rate_up = 0;
   end
 
   // STIMULUS AND FIGURES
@@ -352,12 +372,16 @@ module dunrail_bench;
     if (mode_at >= 0 && now >= mode_at && $abs(vout - vout_mode) > highest_excursion)
       highest_excursion = $abs(vout - vout_mode);
 
+    if (now > 1.5e-9 && (vx - vx_last) * 1e3 > x_rate_up) x_rate_up = (vx - vx_last) * 1e3;
+    vx_last = vx;
+
     if (now >= stop) begin
       $display("model_vout_start = %.6g", vout_start);
       $display("model_iin_start_ua = %.6g", iin_start * 1e6);
       $display("model_vout_end = %.6g", vout);
       $display("model_undershoot_mv = %.6g", step_at < stop ? (vout_step - lowest) * 1e3 : 0.0);
       $display("model_mode_dv_mv = %.6g", highest_excursion * 1e3);
+      $display("model_x_rise_v_per_us = %.6g", x_rate_up);
       $finish;
     end
   end

@@ -2,17 +2,16 @@ Dunrail model comparison: dropout on transistors
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/dunrail.spice
-.param vlow=1.5
 
 * SOURCES
-* Fast mode at VIN 1.5 V, 10 mA from 25 us
-vsupply supply 0 pwl(0 0 5u {vlow})
+* Fast mode at 10 mA from 25 us. The bench runs it only where VIN is 1.5 V.
+vsupply supply 0 pwl(0 0 5u {vdd})
 rsupply supply vin 0.5
 vref refsource 0 0.9
 rref refsource ref 10k
-ven ensource 0 pwl(0 0 5u 0 5.001u {vlow})
+ven ensource 0 pwl(0 0 5u 0 5.001u {vdd})
 ren ensource en 1k
-vmode modesource 0 pwl(0 0 5u 0 5.001u {vlow})
+vmode modesource 0 pwl(0 0 5u 0 5.001u {vdd})
 rmode modesource mode 1k
 iload vout 0 pwl(0 0 20u 0 25u 10m)
 
