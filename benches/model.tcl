@@ -208,6 +208,15 @@ proc model {log arguments} {
     return $figures
 }
 
+# A step on transistors counts only if VOUT regulated before it, within 3 % of 1.2 V
+proc regulated {figures} {
+    set before [dict get $figures transistor_vout_before]
+    if {abs($before - 1.2) > 0.036} {
+        fail "VOUT was $before V before the step, outside 3 % of 1.2 V"
+    }
+    return $figures
+}
+
 proc error_pct {model transistor} {
     if {$transistor <= 0} {
         fail "transistor figure $transistor is not positive"
@@ -219,8 +228,8 @@ proc error_pct {model transistor} {
 # The transistors step 100 us after the supply rises, once fast mode is ready. The model starts settled.
 set fast_model [model model_step_fast.log [list +vin=$vdd +load_low=1e-3 +load_high=9e-3 +step_at=1e-6 \
     +edge=100e-9 +width=10e-6 +mode=1 +mode_at=-1 +stop=3e-6]]
-set fast_transistor [simulate step.sp step_fast.sp {transistor_undershoot_mv transistor_vout_before} \
-    [list @FAST@ 1 @LOW@ 1m @HIGH@ 9m @TSTEP@ 100e-6 @TBACK@ 110e-6 @TBEFORE@ 95e-6 @STOP@ 112e-6]]
+set fast_transistor [regulated [simulate step.sp step_fast.sp {transistor_undershoot_mv transistor_vout_before} \
+    [list @FAST@ 1 @LOW@ 1m @HIGH@ 9m @TSTEP@ 100e-6 @TBACK@ 110e-6 @TBEFORE@ 95e-6 @STOP@ 112e-6]]]
 set model_undershoot [dict get $fast_model model_undershoot_mv]
 set transistor_undershoot [dict get $fast_transistor transistor_undershoot_mv]
 puts "model_undershoot_mv = $model_undershoot"
@@ -230,8 +239,8 @@ puts "undershoot_error_pct = [error_pct $model_undershoot $transistor_undershoot
 # LOW-POWER STEP, 0.1 TO 0.9 MA
 set lp_model [model model_step_lp.log [list +vin=$vdd +load_low=0.1e-3 +load_high=0.9e-3 +step_at=1e-6 \
     +edge=100e-9 +width=10e-6 +mode=0 +mode_at=-1 +stop=6e-6]]
-set lp_transistor [simulate step.sp step_lp.sp {transistor_undershoot_mv transistor_vout_before} \
-    [list @FAST@ 0 @LOW@ 0.1m @HIGH@ 0.9m @TSTEP@ 60e-6 @TBACK@ 70e-6 @TBEFORE@ 55e-6 @STOP@ 72e-6]]
+set lp_transistor [regulated [simulate step.sp step_lp.sp {transistor_undershoot_mv transistor_vout_before} \
+    [list @FAST@ 0 @LOW@ 0.1m @HIGH@ 0.9m @TSTEP@ 60e-6 @TBACK@ 70e-6 @TBEFORE@ 55e-6 @STOP@ 72e-6]]]
 set model_undershoot [dict get $lp_model model_undershoot_mv]
 set transistor_undershoot [dict get $lp_transistor transistor_undershoot_mv]
 puts "model_lp_undershoot_mv = $model_undershoot"
