@@ -9,8 +9,7 @@ foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER
     }
 }
 set vdd $::env(SIGNOFF_VDD)
-set folder $::env(SIGNOFF_DIR)
-cd $folder
+cd $::env(SIGNOFF_DIR)
 
 # One thread a run, and the kit's binning by finger as signoff's own runs have it
 set channel [open .spiceinit w]
@@ -35,8 +34,6 @@ proc simulate {template deck expected fields} {
     if {[regexp {@[A-Z_]+@} $text field]} {
         fail "$deck: field $field is not filled in"
     }
-    set lines [split $text \n]
-    set text [join [linsert $lines 1 ".param vdd=$vdd"] \n]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
@@ -55,8 +52,8 @@ proc simulate {template deck expected fields} {
     }
     set values [dict create]
     foreach line [split $output \n] {
-        if {[llength $line] == 2 && [string is double -strict [lindex $line 1]]} {
-            dict set values [lindex $line 0] [lindex $line 1]
+        if {[regexp {^(\w+) (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
         }
     }
     foreach name $expected {
@@ -121,7 +118,6 @@ set xhold [dict get $pass pass_x_1m]
 parameter x_hold $xhold
 
 # FIRST STAGE, COMMON-GATE BRANCH AND BIAS, IN EACH MODE
-set ramp_fields [list @XHOLD@ $xhold]
 foreach fast {0 1} mode {lp fast} {
     set stage [simulate stage.sp stage_$mode.sp {stage_offset_current stage_tail_high stage_tail_low
         core_supply vout_sink divider_ratio stage_gm stage_tau_pair stage_gx stage_cx gate_c vout_c stage_cc stage_tau_a} \

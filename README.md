@@ -110,6 +110,50 @@ ready-time rows step the load at the fast-mode ready time, 400 us after MODE ris
 rises with MODE high. Rows not met, and parts not built yet, are listed in `signoff/pending`; the runs once
 made at the crossings of the ranges are recorded in `doc/crossings.md`.
 
+## Model
+
+`model/dunrail.sv` is a real-number model of the regulator for Icarus Verilog (`make model`). Its inputs
+are VIN, the load current, EN and MODE, and it gives VOUT, X and the supply current. It holds three nodes,
+X, A and VOUT, each written as the balance of the currents of the devices on it:
+- the input pair, whose current into X and out of A is gm1 times the error at FB, bounded by the tail
+  current and delayed by the lag of its mirrors and input;
+- M11 and M10 with the common-gate current, and M9 as a square law about its balanced current, so that A
+  has the time constant Cc / gm_cg, the local loop through Cc has its left-half-plane zero, and M9 cuts off
+  when Cc lifts A (X then slews at the source currents over its capacitance);
+- the stage's conductance and capacitance at X, the floor below which X cannot be pulled, MP's gate
+  capacitance and its Cgd to VOUT;
+- MP from a table of its drain current over Vsg and Vsd, so that gm_p follows the load, with it the pole at
+  VOUT (the 100 pF and the wiring), and MP falls into triode at dropout;
+- the bleed, the divider and the supply current of the core in each mode. The bias currents and the bleed
+  move between their low-power and fast values along the ramp measured on the core's supply current, for
+  example 99, 121 and 136 us to 10, 50 and 90 % after MODE rises at tt.
+
+The model integrates with a fixed step of 20 ps. The fastest pole is A's, 2.6 ns in fast mode at ff_hot, and
+the 100 ns load edge spans 5,000 steps. The fast-mode undershoot at tt moved by 0.03 % between steps of 10
+and 50 ps.
+
+The parameters come from block simulations at the corner being signed off, with the core extracted, made
+by the command bench `model` (`benches/model.tcl`). It simulates MP alone (its table, gm and gds at 1 and
+9 mA, Cgd), the divider, and the regulator cut open at X, VOUT and FB, each held by a source, in both modes:
+the operating point and AC of the first stage at the 1 mA gate voltage, the tail current from the input
+driven hard either way, the current into X with M9 cut off by a fast VOUT edge, the floor of X, the core's
+supply current and the bleed, and the bias ramp. It writes them to `model.params` in its run folder, where
+the model reads them at time 0 and stops on any that is missing. No parameter is taken from the transistor
+runs that the model is compared with.
+
+| Corner | Fast step, 1 to 9 mA (model, transistors) | Error | Low-power step, 0.1 to 0.9 mA | Error | VOUT at 1.5 V and 10 mA | Error |
+|---|---|---|---|---|---|---|
+| tt | 67.06, 71.47 mV | 6.17 % | 91.52, 91.83 mV | 0.34 % | not compared | |
+| ss_cold | 66.41, 74.87 mV | 11.30 % | 70.88, 73.14 mV | 3.09 % | 1.1911, 1.1909 V | 0.13 mV |
+| ff_hot | 75.22, 77.84 mV | 3.36 % | 110.19, 111.85 mV | 1.49 % | not compared | |
+
+These figures are from `signoff sim` of the model bench at each corner on commit 8a4645b, with the core
+extracted and the pass cell, divider and output capacitor from the schematic. Each row holds the model
+against the transistors of the same run. The dropout is compared at ss_cold alone, where 1.5 V is the
+corner's own supply. The model's supply current at no load in that run at tt is 76.2 uA in low-power mode
+and 379.5 uA in fast mode. The change of mode is not matched: the model moves VOUT by a third of what the
+transistors do (see `signoff/pending`).
+
 ## Set-up
 
 ```

@@ -11,6 +11,6 @@ through RD10 and M10 but X through M12, the p11 line and M11 (see the note on th
 currents ramp the two differ by a few uA, and the loop has to absorb that difference.
 
 The model would need the delay of each path measured as a block parameter. We have not added it, and the
-comparison is not a row. It is also not in the model bench: the 200 us of the ramp take 67 s of CPU in
+comparison is not a row. It is also not in the model bench: the 200 us of the ramp take 164 s of CPU in
 Icarus at the model's 20 ps step, which with the 600 us transistor run would take the bench well past its
 three minutes a corner.
