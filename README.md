@@ -147,7 +147,7 @@ runs that the model is compared with.
 | ss_cold | 66.41, 74.87 mV | 11.30 % | 70.88, 73.14 mV | 3.09 % | 1.1911, 1.1909 V | 0.13 mV |
 | ff_hot | 75.22, 77.84 mV | 3.36 % | 110.19, 111.85 mV | 1.49 % | not compared | |
 
-These figures are from `signoff sim` of the model bench at each corner on commit 8a4645b, with the core
+These figures are from `signoff sim` of the model bench at each corner on commit 16f2bbb, with the core
 extracted and the pass cell, divider and output capacitor from the schematic. Each row holds the model
 against the transistors of the same run. The dropout is compared at ss_cold alone, where 1.5 V is the
 corner's own supply. The model's supply current at no load in that run at tt is 76.2 uA in low-power mode
