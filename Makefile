@@ -61,6 +61,7 @@ plots: netlist layout
 	  -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/plots_quiescent
 	signoff sim signoff/dunrail.toml stability --corner tt -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/plots_stability
 	signoff sim signoff/dunrail.toml system --corner tt -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/plots_system
+	signoff sim benches/plots.toml model --corner tt,ss_cold,ff_hot -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/plots_model
 	tclsh scripts/plots.tcl $(PLOTS_OUT)
 
 # Block benches, by hand: the kit's own binning mode comes from benches/block/.spiceinit

@@ -295,6 +295,62 @@ plot '$table' using 1:2 with linespoints lw 1.5 pt 7 lc 2 title 'low-power mode 
 "
 file delete $table
 
+# UNDERSHOOT AGAINST THE LOAD EDGE, MODEL
+# The model bench's own parameters at each corner, from block simulations with the core extracted, and the
+# model swept over the edge time of the fast-mode step. Each run takes a second or two; the same sweep on
+# the transistors would take about a minute a point. The bench's transistor step at 100 ns is marked.
+set table [file join $out .undershoot_edge.txt]
+set marks [file join $out .undershoot_marks.txt]
+set channel [open $table w]
+set mark_channel [open $marks w]
+set index 0
+foreach corner {tt ss_cold ff_hot} {
+    set folder [point plots_model model $corner]
+    set header [open [need $folder/header.spice]]
+    set text [read $header]
+    close $header
+    if {![regexp {(?n)^\.param vdd=(\S+)$} $text -> vdd]} {
+        fail "$folder/header.spice gives no vdd"
+    }
+    set bench_log [open [need $folder/command.log]]
+    set text [read $bench_log]
+    close $bench_log
+    if {![regexp {(?n)^transistor_undershoot_mv = (\S+)$} $text -> transistor]} {
+        fail "$folder/command.log gives no transistor_undershoot_mv"
+    }
+    puts $mark_channel "$index 100 $transistor"
+    puts $channel "# $corner"
+    foreach edge {10 20 50 100 200 500 1000} {
+        if {[catch {exec vvp -n [need $folder/dunrail.vvp] +params=[need $folder/model.params] +vin=$vdd \
+                +load_low=1e-3 +load_high=9e-3 +step_at=1e-6 +edge=${edge}e-9 +width=10e-6 +mode=1 +mode_at=-1 \
+                +stop=[expr {2e-6 + $edge * 1e-9}]} output]} {
+            fail "model run at $corner with a $edge ns edge failed: $output"
+        }
+        if {![regexp {(?n)^model_undershoot_mv = (\S+)$} $output -> undershoot]} {
+            fail "model run at $corner with a $edge ns edge gave no undershoot"
+        }
+        puts $channel "$edge $undershoot"
+    }
+    puts $channel "\n"
+    incr index
+}
+close $channel
+close $mark_channel
+gnuplot undershoot_edge.png "
+set title 'Fast-mode undershoot, 1 to 9 mA, against the edge time (model; transistors at 100 ns, core extracted)'
+set xlabel 'edge time (ns)'
+set ylabel 'undershoot (mV)'
+set logscale x
+set key top right
+plot '$table' index 0 using 1:2 with linespoints lw 1.5 pt 7 lc 1 title 'tt, model', \\
+     '$table' index 1 using 1:2 with linespoints lw 1.5 pt 7 lc 2 title 'ss_cold, model', \\
+     '$table' index 2 using 1:2 with linespoints lw 1.5 pt 7 lc 3 title 'ff_hot, model', \\
+     '$marks' every ::0::0 using 2:3 with points pt 6 ps 2 lc 1 title 'tt, transistors', \\
+     '$marks' every ::1::1 using 2:3 with points pt 6 ps 2 lc 2 title 'ss_cold, transistors', \\
+     '$marks' every ::2::2 using 2:3 with points pt 6 ps 2 lc 3 title 'ff_hot, transistors'
+"
+file delete $table $marks
+
 # SYSTEM TRANSIENT
 set folder [point plots_system system tt]
 gnuplot system.png "
