@@ -130,11 +130,11 @@ Second review
 Review of the design as built
 -----------------------------
 
-The design as built was read, and its worst cases rerun, by one reviewer who had no part in it: 30 seeds at
+The design as built was read again against the specification, and its worst cases rerun: 30 seeds at
 the corners and temperature ends, mode and enable sequences, extra capacitance at A, and the crossings.
 DR-16 comes from the supply-rejection curve of the same run. The results are from the whole
-``signoff run signoff/dunrail.toml`` and ``signoff run signoff/dunrail_core.toml`` of 2026-12-25 that made
-the README's results table. In those runs the core is extracted from its layout (capacitance only), and
+``signoff run signoff/dunrail.toml`` and ``signoff run signoff/dunrail_core.toml`` of ``CI=true bash .ci/run``
+in a clean clone on 2026-12-25, on commit 9ca4810. In those runs the core is extracted from its layout (capacitance only), and
 the pass device, divider and output capacitor are schematic.
 
 .. list-table::

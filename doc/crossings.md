@@ -12,8 +12,9 @@ make crossings CROSSINGS_JOBS=7
 ```
 
 The run was made on 2026-12-25 from 16:13 to 16:21 UTC, seven runs at a time, from a working tree whose
-circuit and benches are those that commit 9ca4810 holds (the design of the README's results table); that
-tree was committed after the run. Each bench is judged by the locked rows and the project's row on the
+circuit and benches are those that commit 9ca4810 holds; that tree was committed after the run. The
+circuit has not changed since: the leaf schematics were redrawn with the same devices, and the benches
+now measure the same figures in ngspice itself. Each bench is judged by the locked rows and the project's row on the
 least rejection. The target failed, because the core start-up row was missed at three crossings. An
 earlier run of the same day, on an uncommitted tree before the M10 gate resistor and the bleed change,
 also missed rejection at 100 kHz at six crossings and the fast-mode error at ff_hot_rc_high; both are

@@ -16,6 +16,10 @@ step and modeswitch the 5 us before MODE rises. core_startup uses the 10 % band,
 both ramps, gives the later of its four times, and fails the run with an `Error:` line when the core started
 by hand draws under 10 uA. Each bench has a non-regulating case in the measurement tests.
 
+These checks have since moved into the decks, as meas and let lines: each bench echoes an `Error:` line,
+which voids its run, when VOUT is outside 3 % of 1.2 V where it measures. The non-regulating cases now
+run each deck's own control section in ngspice on stand-in sources.
+
 Schematic runs at tt, 2026-12-25, after the change: quiescent 63.6 and 386.4 uA with VOUT within 1.40 and
 0.97 %, loadstep 52.4 mV and 131 ns with VOUT within 0.28 % before the step, modeswitch 40.2 mV with VOUT
 within 0.24 % before the edge.
