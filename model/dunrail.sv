@@ -245,8 +245,7 @@ module dunrail (
   endtask
 
   // TRANSIENT
-  real now, difference, i8, i9, ix, iout, ia, ipass, dvout, drop, grid_u, grid_w;
-  integer grid_i, grid_j, grid_k;
+  real now, difference, i8, i9, ix, iout, ia, ipass, dvout, drop;
 
   always #(STEP * 1e9) if (running) begin
     if (ramping) begin
@@ -276,22 +275,7 @@ module dunrail (
       // (MP, load, bleed, divider and Cc)
       ix = istage + (itail + lagging) / 2 - i9 - gx1 * (vx - x_hold);
       ia = i9 - icg - i8;
-      // MP from its table, as pass_current but written out for speed
-      grid_u = (vin - vx) / vsg_step;
-      grid_w = (vin - vout) / vsd_step;
-      if (grid_u <= 0 || grid_w <= 0) ipass = 0;
-      else begin
-        grid_i = $rtoi(grid_u);
-        grid_j = $rtoi(grid_w);
-        if (grid_i > vsg_count - 2) grid_i = vsg_count - 2;
-        if (grid_j > vsd_count - 2) grid_j = vsd_count - 2;
-        grid_u = grid_u - grid_i;
-        grid_w = grid_w - grid_j;
-        grid_k = grid_j * vsg_count + grid_i;
-        ipass = (1 - grid_w) * (drain_table[grid_k] + grid_u * (drain_table[grid_k + 1] - drain_table[grid_k]))
-              + grid_w * (drain_table[grid_k + vsg_count]
-                          + grid_u * (drain_table[grid_k + vsg_count + 1] - drain_table[grid_k + vsg_count]));
-      end
+      ipass = pass_current(vin - vx, vin - vout);
       iout = ipass - iload - ibleed - g_divider * vout + ia;
 
       // A moves with VOUT through Cc, less what M9 does not balance
