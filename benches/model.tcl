@@ -220,28 +220,28 @@ proc error_pct {model transistor} {
     expr {100.0 * abs($model - $transistor) / $transistor}
 }
 
-# FAST-MODE STEP, 1 TO 9 MA
-# The transistors step 100 us after the supply rises, once fast mode is ready. The model starts settled.
-set fast_model [model model_step_fast.log [list +vin=$vdd +load_low=1e-3 +load_high=9e-3 +step_at=1e-6 \
-    +edge=100e-9 +width=10e-6 +mode=1 +mode_at=-1 +stop=3e-6]]
-set fast_transistor [regulated [simulate step.sp step_fast.sp {transistor_undershoot_mv transistor_vout_before} \
-    [list @FAST@ 1 @LOW@ 1m @HIGH@ 9m @TSTEP@ 100e-6 @TBACK@ 110e-6 @TBEFORE@ 95e-6 @STOP@ 112e-6]]]
-set model_undershoot [dict get $fast_model model_undershoot_mv]
-set transistor_undershoot [dict get $fast_transistor transistor_undershoot_mv]
-puts "model_undershoot_mv = $model_undershoot"
-puts "transistor_undershoot_mv = $transistor_undershoot"
-puts "undershoot_error_pct = [error_pct $model_undershoot $transistor_undershoot]"
+# LOAD STEPS
+# One step with 100 ns edges, from LOW to HIGH and back after 10 us. The model starts settled, and the
+# transistors step at TSTEP, once the mode is ready. Both undershoots and their error are printed, with
+# PREFIX before each name.
+proc compare_step {prefix mode low high model_stop tstep} {
+    global vdd
+    set fast [expr {$mode eq "fast"}]
+    set model_figures [model model_step_$mode.log [list +vin=$vdd +load_low=$low +load_high=$high +step_at=1e-6 \
+        +edge=100e-9 +width=10e-6 +mode=$fast +mode_at=-1 +stop=$model_stop]]
+    set transistor_figures [regulated [simulate step.sp step_$mode.sp {transistor_undershoot_mv transistor_vout_before} \
+        [list @FAST@ $fast @LOW@ $low @HIGH@ $high @TSTEP@ $tstep @TBACK@ [format %.6g [expr {$tstep + 10e-6}]] \
+             @TBEFORE@ [format %.6g [expr {$tstep - 5e-6}]] @STOP@ [format %.6g [expr {$tstep + 12e-6}]]]]]
+    set model_undershoot [dict get $model_figures model_undershoot_mv]
+    set transistor_undershoot [dict get $transistor_figures transistor_undershoot_mv]
+    puts "model_${prefix}undershoot_mv = $model_undershoot"
+    puts "transistor_${prefix}undershoot_mv = $transistor_undershoot"
+    puts "${prefix}undershoot_error_pct = [error_pct $model_undershoot $transistor_undershoot]"
+}
 
-# LOW-POWER STEP, 0.1 TO 0.9 MA
-set lp_model [model model_step_lp.log [list +vin=$vdd +load_low=0.1e-3 +load_high=0.9e-3 +step_at=1e-6 \
-    +edge=100e-9 +width=10e-6 +mode=0 +mode_at=-1 +stop=6e-6]]
-set lp_transistor [regulated [simulate step.sp step_lp.sp {transistor_undershoot_mv transistor_vout_before} \
-    [list @FAST@ 0 @LOW@ 0.1m @HIGH@ 0.9m @TSTEP@ 60e-6 @TBACK@ 70e-6 @TBEFORE@ 55e-6 @STOP@ 72e-6]]]
-set model_undershoot [dict get $lp_model model_undershoot_mv]
-set transistor_undershoot [dict get $lp_transistor transistor_undershoot_mv]
-puts "model_lp_undershoot_mv = $model_undershoot"
-puts "transistor_lp_undershoot_mv = $transistor_undershoot"
-puts "lp_undershoot_error_pct = [error_pct $model_undershoot $transistor_undershoot]"
+# Fast mode, 1 to 9 mA, stepped 100 us after the supply rises; low-power mode, 0.1 to 0.9 mA
+compare_step "" fast 1e-3 9e-3 3e-6 100e-6
+compare_step lp_ lp 0.1e-3 0.9e-3 6e-6 60e-6
 
 # DROPOUT, FAST MODE AT 10 MA AND VIN 1.5 V
 # Only where VIN 1.5 V is the corner's own supply, because the stage's parameters were taken at that supply
