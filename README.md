@@ -42,7 +42,8 @@ The first stage and bias differ from the plan in these ways, each with a note in
   high is ready for fast-mode loads 40 us after EN rises.
 - MOS capacitors hold the bias reference line ng to VSS and the output mirrors' gate line vb to VIN, so
   supply ripple does not modulate the bias currents.
-- A is a port of `dunrail_ota`, brought out to the core's level, so that benches can probe it.
+- A is a port of `dunrail_ota` but not of `dunrail_core`, where it stays the inner net `a`. A bench that
+  needs it probes it by its hierarchical name, as it does any inner net.
 
 EN and MODE are decoded by transistors inside the bias, which is drawn with the core. There is no clocked
 logic, so no digital flow is run.
