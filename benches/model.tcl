@@ -161,6 +161,78 @@ dict for {name value} $ramp {
     }
 }
 
+# PATHS OF ICG AFTER A RISING MODE EDGE
+# The mode change is followed until the ramp's 90 % time and as long again as the ramp's 10 to 90 %.
+set rise_10 [dict get $ramp ramp_rise_10]
+set rise_90 [dict get $ramp ramp_rise_90]
+set span [expr {$rise_90 + ($rise_90 - $rise_10)}]
+
+# Reads the two columns that wrdata writes, time and current
+proc trace {path} {
+    set channel [open $path]
+    set points {}
+    while {[gets $channel line] >= 0} {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            fail "$path: unreadable line '$line'"
+        }
+        lappend points {*}$line
+    }
+    close $channel
+    if {[llength $points] < 4} {
+        fail "$path: no trace"
+    }
+    return $points
+}
+
+# Values of a trace at increasing TIMES, by straight lines between its points
+proc resample {points times} {
+    set values {}
+    set k 0
+    set last [expr {[llength $points] / 2 - 1}]
+    foreach time $times {
+        while {$k < $last - 1 && [lindex $points [expr {2 * $k + 2}]] < $time} {
+            incr k
+        }
+        lassign [lrange $points [expr {2 * $k}] [expr {2 * $k + 3}]] t0 v0 t1 v1
+        if {$time < $t0 || $time > $t1} {
+            fail "trace ends before [format %.4g $time] s"
+        }
+        lappend values [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v1}]
+    }
+    return $values
+}
+
+# Fine at the edge, where the bias lines take the charge of the mode inverters, coarse along the ramp
+set grid {}
+for {set k 0} {$k < 200} {incr k} {
+    lappend grid [expr {$k * 10e-9}]
+}
+for {set k 0} {$k < 160} {incr k} {
+    lappend grid [expr {2e-6 + $k * 50e-9}]
+}
+for {set time 10e-6} {$time < $span} {set time [expr {$time + 250e-9}]} {
+    lappend grid $time
+}
+lappend grid $span
+
+set edge 10e-6
+foreach held [list $xhold 0] name {hold zero} {
+    set figures [simulate mode_edge.sp mode_edge_$name.sp {edge_before} [list @XHELD@ $held @EDGE@ $edge \
+        @BEFORE@ [expr {$edge - 2e-6}] @STOP@ [format %.6g [expr {$edge + $span + 1e-6}]] @DATA@ mode_edge_$name.txt]]
+    set before($name) [dict get $figures edge_before]
+    set held_current($name) [resample [trace mode_edge_$name.txt] [lmap time $grid {expr {$edge + $time}}]]
+}
+parameter path_count [llength $grid]
+set k 0
+foreach time $grid hold $held_current(hold) zero $held_current(zero) {
+    set source [expr {$zero - $before(zero)}]
+    parameter path_time_$k $time
+    parameter path_source_$k $source
+    parameter path_sink_$k [expr {$source - ($hold - $before(hold))}]
+    incr k
+}
+
 # PARAMETER FILE
 set channel [open model.params w]
 dict for {name value} $parameters {
@@ -168,7 +240,7 @@ dict for {name value} $parameters {
 }
 close $channel
 dict for {name value} $parameters {
-    if {![string match pass_id_* $name]} {
+    if {![string match pass_id_* $name] && ![string match path_*_* $name]} {
         puts "$name = $value"
     }
 }
@@ -196,7 +268,7 @@ proc model {log arguments} {
             dict set figures $name $value
         }
     }
-    foreach name {model_vout_start model_undershoot_mv} {
+    foreach name {model_vout_start model_undershoot_mv model_mode_dv_mv} {
         if {![dict exists $figures $name]} {
             fail "$log: no $name"
         }
@@ -242,6 +314,18 @@ proc compare_step {prefix mode low high model_stop tstep} {
 # Fast mode, 1 to 9 mA, stepped 100 us after the supply rises; low-power mode, 0.1 to 0.9 mA
 compare_step "" fast 1e-3 9e-3 3e-6 100e-6
 compare_step lp_ lp 0.1e-3 0.9e-3 6e-6 60e-6
+
+# MODE CHANGE, LOW-POWER TO FAST AT 1 MA
+# The worst excursion of VOUT from its level at the edge, as the modeswitch bench measures it
+set model_figures [model model_mode.log [list +vin=$vdd +load_low=1e-3 +load_high=1e-3 +step_at=-1 +edge=100e-9 \
+    +width=10e-6 +mode=0 +mode_at=2e-6 +stop=[format %.6g [expr {2e-6 + $span}]]]]
+set transistor_figures [regulated [simulate mode_switch.sp mode_switch.sp {transistor_mode_dv_mv transistor_vout_before} \
+    [list @STOP@ [format %.6g [expr {40e-6 + $span}]]]]]
+set model_mode [dict get $model_figures model_mode_dv_mv]
+set transistor_mode [dict get $transistor_figures transistor_mode_dv_mv]
+puts "model_mode_dv_mv = $model_mode"
+puts "transistor_mode_dv_mv = $transistor_mode"
+puts "mode_switch_error_pct = [error_pct $model_mode $transistor_mode]"
 
 # DROPOUT, FAST MODE AT 10 MA AND VIN 1.5 V
 # Only where VIN 1.5 V is the corner's own supply, because the stage's parameters were taken at that supply

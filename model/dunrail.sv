@@ -13,10 +13,17 @@ module dunrail (
   output real  bias    // 0 in low-power mode, 1 in fast mode
 );
   // TIME STEP
-  // 20 ps, fixed, with forward Euler. The fastest pole is A's, Cc / gm_cg, at 2.6 ns in fast mode at ff_hot,
-  // and the local loop crosses over near 100 MHz (1.6 ns), so each spans 80 steps or more and the load's
-  // 100 ns edge spans 5,000. At tt the fast-mode undershoot moved by 0.03 % between 10 and 50 ps.
+  // 20 ps with forward Euler while the load moves. The fastest pole is A's, Cc / gm_cg, at 2.6 ns in fast
+  // mode at ff_hot, and the local loop crosses over near 100 MHz (1.6 ns), so each spans 80 steps or more
+  // and the load's 100 ns edge spans 5,000. At tt the fast-mode undershoot moved by 0.03 % between 10 and
+  // 50 ps.
+  // Once the load has held still for QUIET, the model takes 5 ns steps of linearly implicit Euler instead,
+  // which damp the local loop's poles rather than follow them. On the model bench's parameters at tt (core
+  // extracted), the 175 us of the mode change then take 35,000 steps instead of 8.8 million, and give an
+  // excursion of 13.05 mV against 13.09 mV with 20 ps steps throughout.
   localparam real STEP = 20e-12;
+  localparam real COARSE = 5e-9;
+  localparam real QUIET = 1e-6;
 
   // PARAMETER FILE
   // Lines of "name value". Every name that the model asks for must be there, or the run stops.
@@ -70,6 +77,12 @@ module dunrail (
   real rise[3];
   real fall[3];
 
+  // PATHS OF ICG AFTER A RISING MODE EDGE
+  // Change of each path's current from its low-power level, against the time from the edge: M12, the p11
+  // line and M11 into X (with M6), and RD10 and M10 out of A (with M8). Held past the last point.
+  integer path_count;
+  real path_time[], path_source[], path_sink[];
+
   // LOOP
   real vref, beta, g_divider, x_hold, x_floor, cc, c_load, c_gate, c_gd;
 
@@ -85,18 +98,24 @@ module dunrail (
   // Values at the present bias level
   real level = -1;
   real itail, icg, istage, gm1, gx1, i9_balance, overdrive, ibleed, icore, k11, k12, k21, k22, pair_share;
+  real source_x;          // M11 into X with the stage's offset
+  real sink_a;            // M10 out of A
+  real tau_a_now, tau_pair_now;
   real mode_edge_time;
   real bias_start;
   logic mode_now;
   logic running = 0;
   logic ramping = 0;
+  logic following = 0;    // M10 and M11 follow the measured paths
 
-  // Mode edge: the bias moves from where it stands along the measured ramp
+  // Mode edge: the bias moves from where it stands along the measured ramp. A rise from settled low-power
+  // mode also takes the two paths of ICG from their tables; any other edge moves M10 and M11 together.
   always @(mode) if (running && mode !== mode_now) begin
     mode_now = mode;
     mode_edge_time = $realtime * 1e-9;
     bias_start = bias;
     ramping = 1;
+    following = mode_now && bias_start == 0.0;
   end
 
   function automatic real mix(input real low_power, input real fast, input real level);
@@ -135,7 +154,7 @@ module dunrail (
   // X at DC for a given VOUT: the stage's net current, pair plus offset, flows into gx
   function automatic real x_at_dc(input real out);
     real x;
-    x = x_hold + (itail * $tanh(gm1 * (beta * out - vref) / itail) + istage - icg) / gx1;
+    x = x_hold + (itail * $tanh(gm1 * (beta * out - vref) / itail) + source_x - sink_a) / gx1;
     if (x < x_floor) x = x_floor;
     if (x > vin) x = vin;
     return x;
@@ -201,6 +220,17 @@ module dunrail (
     for (integer j = 0; j < vsd_count; j++)
       for (integer i = 0; i < vsg_count; i++)
         drain_table[j * vsg_count + i] = parameter_value($sformatf("pass_id_%0d_%0d", j, i));
+    path_count = $rtoi(parameter_value("path_count"));
+    if (path_count < 2) $fatal(1, "path tables need two points or more, not %0d", path_count);
+    path_time = new[path_count];
+    path_source = new[path_count];
+    path_sink = new[path_count];
+    for (integer k = 0; k < path_count; k++) begin
+      path_time[k] = parameter_value($sformatf("path_time_%0d", k));
+      path_source[k] = parameter_value($sformatf("path_source_%0d", k));
+      path_sink[k] = parameter_value($sformatf("path_sink_%0d", k));
+      if (k > 0 && path_time[k] <= path_time[k - 1]) $fatal(1, "path_time_%0d does not increase", k);
+    end
 
     // Start settled in the mode that MODE selects, as the bias does when EN rises. The bench sets its
     // inputs at time 0, so they are read a step later.
@@ -227,13 +257,12 @@ module dunrail (
     gx1 = mix(gx[0], gx[1], level);
     ibleed = mix(bleed[0], bleed[1], level);
     icore = mix(core[0], core[1], level);
-    pair_share = STEP / mix(tau_pair[0], tau_pair[1], level);
-
-    // M9, square law about its balanced current: gm_cg = cc / tau_a, so it is cut off once A rises by its
-    // overdrive, 2 i9 / gm_cg. A's own capacitance is lumped into tau_a, so A follows VOUT through Cc above
-    // 1 / tau_a and the local loop's zero sits there.
-    i9_balance = icg + itail / 2;
-    overdrive = 2 * i9_balance * mix(tau_a[0], tau_a[1], level) / cc;
+    tau_pair_now = mix(tau_pair[0], tau_pair[1], level);
+    pair_share = STEP / tau_pair_now;
+    tau_a_now = mix(tau_a[0], tau_a[1], level);
+    source_x = istage;
+    sink_a = icg;
+    balance_m9;
 
     // X and VOUT, coupled by Cgd of MP: the inverse of their capacitance matrix, times the step
     cxg = mix(cx_stage[0], cx_stage[1], level) + c_gate - c_gd;
@@ -244,16 +273,157 @@ module dunrail (
     k22 = (cxg + c_gd) / det * STEP;
   endtask
 
-  // TRANSIENT
-  real now, difference, i8, i9, ix, iout, ia, ipass, dvout, drop;
+  // M9, square law about its balanced current: gm_cg = cc / tau_a, so it is cut off once A rises by its
+  // overdrive, 2 i9 / gm_cg. A's own capacitance is lumped into tau_a, so A follows VOUT through Cc above
+  // 1 / tau_a and the local loop's zero sits there.
+  task balance_m9;
+    i9_balance = sink_a + itail / 2;
+    overdrive = 2 * i9_balance * tau_a_now / cc;
+  endtask
 
-  always #(STEP * 1e9) if (running) begin
+  // M10 and M11 from the path tables, ELAPSED after the edge. The tables hold the change of M6 and M8 as
+  // well, which the pair's own terms already carry, so the tail's change is taken off both.
+  integer path_index = 0;
+  task follow(input real elapsed);
+    real share, tail_change, source, sink;
+    if (path_index > 0 && path_time[path_index] > elapsed) path_index = 0;
+    while (path_index < path_count - 2 && path_time[path_index + 1] < elapsed) path_index++;
+    share = (elapsed - path_time[path_index]) / (path_time[path_index + 1] - path_time[path_index]);
+    if (share < 0) share = 0;
+    if (share > 1) share = 1;
+    source = path_source[path_index] + (path_source[path_index + 1] - path_source[path_index]) * share;
+    sink = path_sink[path_index] + (path_sink[path_index + 1] - path_sink[path_index]) * share;
+    tail_change = (itail - tail[0]) / 2;
+    source_x = cg[0] + offset[0] + source - tail_change;
+    sink_a = cg[0] + sink - tail_change;
+    balance_m9;
+  endtask
+
+  // CURRENTS INTO X, VOUT AND A'S SIDE OF CC
+  // M11, M6, M9 and the stage's conductance into X; MP, load, bleed, divider and Cc into VOUT
+  task automatic currents(input real x, input real out, input real a, input real lag,
+                          output real into_x, output real into_out, output real into_a, output real pass);
+    real i8, i9, drop;
+    i8 = (itail - lag) / 2;
+    drop = 1 - a / overdrive;
+    i9 = drop > 0 ? i9_balance * drop * drop : 0.0;
+    into_x = source_x + (itail + lag) / 2 - i9 - gx1 * (x - x_hold);
+    into_a = i9 - sink_a - i8;
+    pass = pass_current(vin - x, vin - out);
+    into_out = pass - iload - ibleed - g_divider * out + into_a;
+  endtask
+
+  // COARSE STEP
+  // Linearly implicit Euler on X, VOUT, A and the pair's lag: (1 - h J) d = h f, with J by differences.
+  // J and its factors are kept for AGE steps, because they move slowly while the load holds still.
+  localparam integer AGE = 10;
+  real state[0:3], slope[0:3], base[0:3], factors[0:15], delta[0:3];
+  real perturbation[0:3] = '{1e-6, 1e-6, 1e-6, 1e-12};
+  integer order[0:3];
+  integer age = AGE;
+  logic pinned = 0;
+
+  task slopes;
+    real into_x, into_out, into_a, pass;
+    currents(state[0], state[1], state[2], state[3], into_x, into_out, into_a, pass);
+    slope[0] = (k11 * into_x + k12 * into_out) / STEP;
+    slope[1] = (k21 * into_x + k22 * into_out) / STEP;
+    slope[2] = slope[1] + into_a / cc;
+    slope[3] = (itail * $tanh(gm1 * (beta * state[1] - vref) / itail) - state[3]) / tau_pair_now;
+  endtask
+
+  // 1 - h J at the present state, in place as LU with partial pivoting. X held at its floor or at VIN
+  // takes no part in the step, or its clamped motion would move VOUT.
+  task factor;
+    real saved, pivot, swap;
+    integer best, held;
+    for (integer j = 0; j < 4; j++) begin
+      saved = state[j];
+      state[j] = saved + perturbation[j];
+      slopes;
+      for (integer i = 0; i < 4; i++)
+        factors[i * 4 + j] = (i == j ? 1.0 : 0.0) - COARSE * (slope[i] - base[i]) / perturbation[j];
+      state[j] = saved;
+    end
+    if (pinned)
+      for (integer j = 0; j < 4; j++) factors[j] = j == 0 ? 1.0 : 0.0;
+    for (integer i = 0; i < 4; i++) order[i] = i;
+    for (integer c = 0; c < 4; c++) begin
+      best = c;
+      for (integer r = c + 1; r < 4; r++)
+        if ($abs(factors[r * 4 + c]) > $abs(factors[best * 4 + c])) best = r;
+      if (best != c) begin
+        for (integer j = 0; j < 4; j++) begin
+          swap = factors[c * 4 + j];
+          factors[c * 4 + j] = factors[best * 4 + j];
+          factors[best * 4 + j] = swap;
+        end
+        held = order[c];
+        order[c] = order[best];
+        order[best] = held;
+      end
+      pivot = factors[c * 4 + c];
+      for (integer r = c + 1; r < 4; r++) begin
+        factors[r * 4 + c] /= pivot;
+        for (integer j = c + 1; j < 4; j++) factors[r * 4 + j] -= factors[r * 4 + c] * factors[c * 4 + j];
+      end
+    end
+  endtask
+
+  task coarse_step;
+    logic was_pinned;
+    state[0] = vx;
+    state[1] = vout;
+    state[2] = va;
+    state[3] = lagging;
+    slopes;
+    for (integer i = 0; i < 4; i++) base[i] = slope[i];
+    was_pinned = pinned;
+    pinned = (vx <= x_floor && base[0] < 0) || (vx >= vin && base[0] > 0);
+    if (age >= AGE || pinned != was_pinned) begin
+      factor;
+      age = 0;
+    end
+    age++;
+
+    for (integer i = 0; i < 4; i++) delta[i] = COARSE * base[order[i]];
+    if (pinned)
+      for (integer i = 0; i < 4; i++) if (order[i] == 0) delta[i] = 0;
+    for (integer r = 1; r < 4; r++)
+      for (integer j = 0; j < r; j++) delta[r] -= factors[r * 4 + j] * delta[j];
+    for (integer r = 3; r >= 0; r--) begin
+      for (integer j = r + 1; j < 4; j++) delta[r] -= factors[r * 4 + j] * delta[j];
+      delta[r] /= factors[r * 4 + r];
+    end
+
+    vx = vx + delta[0];
+    vout = vout + delta[1];
+    va = va + delta[2];
+    lagging = lagging + delta[3];
+  endtask
+
+  // TRANSIENT
+  real now, difference, ix, iout, ia, ipass, dvout;
+  real step_size = STEP;
+  real load_seen = 0;
+  real load_moved = 0;
+
+  always #(step_size * 1e9) if (running) begin
+    now = $realtime * 1e-9;
+    if (iload != load_seen) begin
+      load_seen = iload;
+      load_moved = now;
+    end
+
     if (ramping) begin
-      now = $realtime * 1e-9;
       bias = mode_now ? bias_start + (1 - bias_start) * ramp(now - mode_edge_time, rise[0], rise[1], rise[2])
                       : bias_start * (1 - ramp(now - mode_edge_time, fall[0], fall[1], fall[2]));
       ramping = bias != (mode_now ? 1.0 : 0.0);
       set_level(bias);
+    end
+    if (following) begin
+      follow(now - mode_edge_time);
+      following = now - mode_edge_time < path_time[path_count - 1];
     end
 
     if (!en) begin
@@ -263,20 +433,20 @@ module dunrail (
       vout = vout - (iload + g_divider * vout) / c_load * STEP;
       if (vout < 0) vout = 0;
       iin = 0;
+    end else if (now - load_moved >= QUIET) begin
+      step_size = COARSE;
+      coarse_step;
+      if (vx < x_floor) vx = x_floor;
+      if (vx > vin) vx = vin;
+      iin = pass_current(vin - vx, vin - vout) + icore;
     end else begin
+      step_size = STEP;
+      age = AGE;          // fresh factors when the coarse step resumes
+
       // Pair: M6 sources (itail + difference) / 2 into X, M8 sinks (itail - difference) / 2 from A
       difference = itail * $tanh(gm1 * (beta * vout - vref) / itail);
       lagging = lagging + (difference - lagging) * pair_share;
-      i8 = (itail - lagging) / 2;
-      drop = 1 - va / overdrive;
-      i9 = drop > 0 ? i9_balance * drop * drop : 0.0;
-
-      // Net currents into X (M11, M6, M9 and the stage's conductance), into A's side of Cc, and into VOUT
-      // (MP, load, bleed, divider and Cc)
-      ix = istage + (itail + lagging) / 2 - i9 - gx1 * (vx - x_hold);
-      ia = i9 - icg - i8;
-      ipass = pass_current(vin - vx, vin - vout);
-      iout = ipass - iload - ibleed - g_divider * vout + ia;
+      currents(vx, vout, va, lagging, ix, iout, ia, ipass);
 
       // A moves with VOUT through Cc, less what M9 does not balance
       dvout = k21 * ix + k22 * iout;

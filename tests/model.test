@@ -93,4 +93,41 @@ test model-missing-parameter {a missing parameter stops the run} -body {
     list $status [string match "*missing parameter cc*" $output]
 } -result {1 1}
 
+# PATHS OF ICG AT A RISING MODE EDGE
+# model_path_source.params and model_path_sink.params: the fast-mode values of model_hand.params in both
+# modes, so that the bias ramp moves nothing, and a path table that steps one path by 0.25 uA within 10 ns
+# of the edge. MODE rises at 1.5 us, after the load has held still for 1 us, so the coarse step runs.
+proc mode_edge {params} {
+    run $params {+vin=1.8 +load_low=1e-3 +load_high=1e-3 +step_at=-1 +edge=1e-9 +width=1e-6 +mode=0
+        +mode_at=1.5e-6 +stop=4e-6}
+}
+
+test model-path-source {M11's path 0.25 uA up pulls VOUT down} -body {
+    # Before the edge VOUT is 1.203254 V, as in model-dc-fast. X stays at 1.2440001 V (MP's current moves
+    # by 0.06 uA), so the stage still gives 0.2440001 uA into 1 uS, now with 0.25 uA more from M11: the
+    # pair must take 0.0059999 uA from X. dFB = 0.1 V * atanh(-0.00059999) = -0.059999 mV and
+    # VOUT = 0.899940 / 0.75 = 1.199920 V.
+    lassign [mode_edge model_path_source.params] status figures
+    list $status [near [dict get $figures model_vout_start] 1.203254 20e-6] \
+        [near [dict get $figures model_vout_end] 1.199920 20e-6] \
+        [expr {[dict get $figures model_mode_dv_mv] >= 3.32}]
+} -result {0 1 1 1}
+
+test model-path-sink {M10's path 0.25 uA up lifts VOUT} -body {
+    # X at 1.2439945 V gives 0.2439945 uA into gx, and M10 takes 0.25 uA more from A, so the pair gives
+    # 0.4939945 uA: dFB = 0.1 V * atanh(0.04939945) = 4.94397 mV and VOUT = 0.904944 / 0.75 = 1.206592 V.
+    lassign [mode_edge model_path_sink.params] status figures
+    list $status [near [dict get $figures model_vout_end] 1.206592 20e-6]
+} -result {0 1}
+
+test model-path-missing {a parameter file without path tables stops the run} -body {
+    lassign [settled model_no_paths.params 1.8 1e-3 1] status figures output
+    list $status [string match "*missing parameter path_count*" $output]
+} -result {1 1}
+
+test model-path-order {path times that do not increase stop the run} -body {
+    lassign [mode_edge model_path_order.params] status figures output
+    list $status [string match "*path_time_2 does not increase*" $output]
+} -result {1 1}
+
 cleanupTests
