@@ -131,20 +131,28 @@ X, A and VOUT, each written as the balance of the currents of the devices on it:
   VOUT (the 100 pF and the wiring), and MP falls into triode at dropout;
 - the bleed, the divider and the supply current of the core in each mode. The bias currents and the bleed
   move between their low-power and fast values along the ramp measured on the core's supply current, for
-  example 99, 121 and 136 us to 10, 50 and 90 % after MODE rises at tt.
+  example 99, 121 and 136 us to 10, 50 and 90 % after MODE rises at tt;
+- after MODE rises from low-power mode, M11 (reached through M12 and the p11 line) and M10 (reached through
+  RD10) each from its own table of current against time, so that the kick of ICG at the edge and the
+  paths' different delays reach X as they do in the transistors.
 
-The model integrates with a fixed step of 20 ps. The fastest pole is A's, 2.6 ns in fast mode at ff_hot, and
-the 100 ns load edge spans 5,000 steps. The fast-mode undershoot at tt moved by 0.03 % between steps of 10
-and 50 ps.
+The model integrates with a step of 20 ps from its start and from every load edge. The fastest pole is A's, 2.6 ns in fast
+mode at ff_hot, and the 100 ns load edge spans 5,000 steps. The fast-mode undershoot at tt moved by 0.03 %
+between steps of 10 and 50 ps. Once the load has held still for 1 us the model takes 5 ns steps of
+linearly implicit Euler, which follow the outer loop and damp the local one, so the mode change, about
+175 us at tt and 340 us at ss_cold, costs seconds instead of minutes.
 
 The parameters come from block simulations at the corner being signed off, with the core extracted, made
 by the command bench `model` (`benches/model.tcl`). It simulates MP alone (its table, gm and gds at 1 and
 9 mA, Cgd), the divider, and the regulator cut open at X, VOUT and FB, each held by a source, in both modes:
 the operating point and AC of the first stage at the 1 mA gate voltage, the tail current from the input
 driven hard either way, the current into X with M9 cut off by a fast VOUT edge, the floor of X, the core's
-supply current and the bleed, and the bias ramp. It writes them to `model.params` in its run folder, where
-the model reads them at time 0 and stops on any that is missing. No parameter is taken from the transistor
-runs that the model is compared with.
+supply current and the bleed, and the bias ramp. The paths of ICG come from two runs of the cut-open
+regulator with MODE rising: with X held at the 1 mA gate voltage the source at X takes M11 and M6 less M9,
+and with X held at 0 V it takes M11 and M6 alone, because A falls with X and M9, M10 and M8 carry nothing.
+The bench writes the parameters to `model.params` in its run folder, where the model reads them at time 0
+and stops on any that is missing. No parameter is taken from the transistor runs that the model is
+compared with.
 
 | Corner | Fast step, 1 to 9 mA (model, transistors) | Error | Low-power step, 0.1 to 0.9 mA | Error | VOUT at 1.5 V and 10 mA | Error |
 |---|---|---|---|---|---|---|
@@ -152,12 +160,20 @@ runs that the model is compared with.
 | ss_cold | 66.41, 74.87 mV | 11.30 % | 70.88, 73.14 mV | 3.09 % | 1.1911, 1.1909 V | 0.13 mV |
 | ff_hot | 75.22, 77.84 mV | 3.36 % | 110.19, 111.85 mV | 1.49 % | not compared | |
 
-These figures are from `signoff sim` of the model bench at each corner on commit 16f2bbb, with the core
-extracted and the pass cell, divider and output capacitor from the schematic. Each row holds the model
-against the transistors of the same run. The dropout is compared at ss_cold alone, where 1.5 V is the
-corner's own supply. The model's supply current at no load in that run at tt is 76.2 uA in low-power mode
-and 379.5 uA in fast mode. The change of mode is not matched: the model moves VOUT by a third of what the
-transistors do (see `signoff/pending`).
+| Corner | Mode change at 1 mA, low-power to fast (model, transistors) | Error |
+|---|---|---|
+| tt | 13.05, 12.89 mV | 1.24 % |
+| ss_cold | 6.68, 6.69 mV | 0.15 % |
+| ff_hot | 18.87, 18.42 mV | 2.43 % |
+
+These figures are from `signoff sim signoff/dunrail.toml model --corner tt,ss_cold,ff_hot -j 2` on commit
+ea1393b, with the core extracted and the pass cell, divider and output capacitor from the schematic. Each
+row holds the model against the transistors of the same run. The dropout is compared at ss_cold alone,
+where 1.5 V is the corner's own supply. The mode change is the worst excursion of VOUT from its level at
+the edge, as the modeswitch bench measures it, and the transistor run is that bench's circuit stopped once
+the bias ramp has ended. The model's supply current at no load in that run at tt is 76.2 uA in low-power
+mode and 379.5 uA in fast mode. A falling MODE edge still moves M10 and M11 together in the model, and no
+row compares it.
 
 ## Set-up
 
