@@ -301,6 +301,7 @@ module dunrail (
 
   // CURRENTS INTO X, VOUT AND A'S SIDE OF CC
   // M11, M6, M9 and the stage's conductance into X; MP, load, bleed, divider and Cc into VOUT
+  real load_used;         // the load over the step being taken
   task automatic currents(input real x, input real out, input real a, input real lag,
                           output real into_x, output real into_out, output real into_a, output real pass);
     real i8, i9, drop;
@@ -310,17 +311,19 @@ module dunrail (
     into_x = source_x + (itail + lag) / 2 - i9 - gx1 * (x - x_hold);
     into_a = i9 - sink_a - i8;
     pass = pass_current(vin - x, vin - out);
-    into_out = pass - iload - ibleed - g_divider * out + into_a;
+    into_out = pass - load_used - ibleed - g_divider * out + into_a;
   endtask
 
   // COARSE STEP
   // Linearly implicit Euler on X, VOUT, A and the pair's lag: (1 - h J) d = h f, with J by differences.
-  // J and its factors are kept for AGE steps, because they move slowly while the load holds still.
+  // J and its factors are kept for AGE steps of one length, because they move slowly while the load holds
+  // still.
   localparam integer AGE = 10;
   real state[0:3], slope[0:3], base[0:3], factors[0:15], delta[0:3];
   real perturbation[0:3] = '{1e-6, 1e-6, 1e-6, 1e-12};
   integer order[0:3];
   integer age = AGE;
+  real factored_step = 0;
   logic pinned = 0;
 
   task slopes;
@@ -334,7 +337,7 @@ module dunrail (
 
   // 1 - h J at the present state, in place as LU with partial pivoting. X held at its floor or at VIN
   // takes no part in the step, or its clamped motion would move VOUT.
-  task factor;
+  task factor(input real h);
     real saved, pivot, swap;
     integer best, held;
     for (integer j = 0; j < 4; j++) begin
@@ -342,7 +345,7 @@ module dunrail (
       state[j] = saved + perturbation[j];
       slopes;
       for (integer i = 0; i < 4; i++)
-        factors[i * 4 + j] = (i == j ? 1.0 : 0.0) - COARSE * (slope[i] - base[i]) / perturbation[j];
+        factors[i * 4 + j] = (i == j ? 1.0 : 0.0) - h * (slope[i] - base[i]) / perturbation[j];
       state[j] = saved;
     end
     if (pinned)
@@ -370,7 +373,7 @@ module dunrail (
     end
   endtask
 
-  task coarse_step;
+  task coarse_step(input real h);
     logic was_pinned;
     state[0] = vx;
     state[1] = vout;
@@ -380,13 +383,14 @@ module dunrail (
     for (integer i = 0; i < 4; i++) base[i] = slope[i];
     was_pinned = pinned;
     pinned = (vx <= x_floor && base[0] < 0) || (vx >= vin && base[0] > 0);
-    if (age >= AGE || pinned != was_pinned) begin
-      factor;
+    if (age >= AGE || pinned != was_pinned || h != factored_step) begin
+      factor(h);
+      factored_step = h;
       age = 0;
     end
     age++;
 
-    for (integer i = 0; i < 4; i++) delta[i] = COARSE * base[order[i]];
+    for (integer i = 0; i < 4; i++) delta[i] = h * base[order[i]];
     if (pinned)
       for (integer i = 0; i < 4; i++) if (order[i] == 0) delta[i] = 0;
     for (integer r = 1; r < 4; r++)
@@ -403,17 +407,29 @@ module dunrail (
   endtask
 
   // TRANSIENT
+  // A coarse interval ends early when the load moves, and is integrated over the time that has passed
+  // with the load that held during it. The 20 ps step then takes over from that instant.
   real now, difference, ix, iout, ia, ipass, dvout;
   real step_size = STEP;
+  real last_step = 0;
   real load_seen = 0;
   real load_moved = 0;
 
-  always #(step_size * 1e9) if (running) begin
+  always begin
+    if (step_size > STEP) begin
+      fork : coarse_wait
+        begin #(step_size * 1e9); disable coarse_wait; end
+        begin @(iload); disable coarse_wait; end
+      join
+    end else #(STEP * 1e9);
+    if (running) advance;
+  end
+
+  task advance;
+    real elapsed;
     now = $realtime * 1e-9;
-    if (iload != load_seen) begin
-      load_seen = iload;
-      load_moved = now;
-    end
+    elapsed = now - last_step;
+    last_step = now;
 
     if (ramping) begin
       bias = mode_now ? bias_start + (1 - bias_start) * ramp(now - mode_edge_time, rise[0], rise[1], rise[2])
@@ -428,20 +444,30 @@ module dunrail (
 
     if (!en) begin
       // Bias off, X pulled to VIN, VOUT left to the divider and the load
+      step_size = STEP;
+      load_used = iload;
       vx = vin;
       va = 0;
       vout = vout - (iload + g_divider * vout) / c_load * STEP;
       if (vout < 0) vout = 0;
       iin = 0;
-    end else if (now - load_moved >= QUIET) begin
-      step_size = COARSE;
-      coarse_step;
+    end else if (step_size > STEP) begin
+      load_used = load_seen;
+      coarse_step(elapsed);
       if (vx < x_floor) vx = x_floor;
       if (vx > vin) vx = vin;
       iin = pass_current(vin - vx, vin - vout) + icore;
+      if (iload != load_seen) begin
+        load_seen = iload;
+        load_moved = now;
+        step_size = STEP;
+      end
     end else begin
-      step_size = STEP;
-      age = AGE;          // fresh factors when the coarse step resumes
+      if (iload != load_seen) begin
+        load_seen = iload;
+        load_moved = now;
+      end
+      load_used = iload;
 
       // Pair: M6 sources (itail + difference) / 2 into X, M8 sinks (itail - difference) / 2 from A
       difference = itail * $tanh(gm1 * (beta * vout - vref) / itail);
@@ -456,8 +482,12 @@ module dunrail (
       if (vx < x_floor) vx = x_floor;
       if (vx > vin) vx = vin;
       iin = ipass + icore;
+      if (now - load_moved >= QUIET) begin
+        step_size = COARSE;
+        age = AGE;        // fresh factors for the coarse step
+      end
     end
-  end
+  endtask
 endmodule
 
 // BENCH
