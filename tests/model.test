@@ -88,6 +88,14 @@ test model-slew-x {X rises at the common-gate and pair currents over its capacit
     list $status [expr {$rate > 52.0 && $rate < 55.5}]
 } -result {0 1}
 
+test model-slew-x-after-coarse {after the coarse step, a load edge brings back the 20 ps step} -body {
+    # As model-slew-x, with the edge at 1.5 us, after 1 us of 5 ns steps
+    lassign [run model_hand.params {+vin=1.8 +load_low=9e-3 +load_high=0 +step_at=1.5e-6 +edge=1e-9
+        +width=1e-6 +mode=1 +mode_at=-1 +stop=1.6e-6}] status figures
+    set rate [dict get $figures model_x_rise_v_per_us]
+    list $status [expr {$rate > 52.0 && $rate < 55.5}]
+} -result {0 1}
+
 test model-missing-parameter {a missing parameter stops the run} -body {
     lassign [settled model_no_cc.params 1.8 1e-3 1] status figures output
     list $status [string match "*missing parameter cc*" $output]
