@@ -167,7 +167,7 @@ compared with.
 | ff_hot | 18.87, 18.42 mV | 2.43 % |
 
 These figures are from `signoff sim signoff/dunrail.toml model --corner tt,ss_cold,ff_hot -j 2` on commit
-ea1393b, with the core extracted and the pass cell, divider and output capacitor from the schematic. Each
+fc3a59a, with the core extracted and the pass cell, divider and output capacitor from the schematic. Each
 row holds the model against the transistors of the same run. The dropout is compared at ss_cold alone,
 where 1.5 V is the corner's own supply. The mode change is the worst excursion of VOUT from its level at
 the edge, as the modeswitch bench measures it, and the transistor run is that bench's circuit stopped once
