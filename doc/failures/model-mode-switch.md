@@ -59,7 +59,8 @@ from each load edge until the load has held still for 1 us.
 These figures are from `signoff sim signoff/dunrail.toml model --corner tt,ss_cold,ff_hot -j 2` on commit
 ea1393b, with the core extracted and the pass cell, divider and output capacitor from the schematic, and the
 same run on commit fc3a59a, where a coarse step ends as soon as the load moves, gave the same figures to the
-digits shown. The times are wall-clock from the run folder of ea1393b, two corners at once on a lightly
-loaded machine. Of the added time, the two open-loop decks take 8 to 15 s, the model 3 to 6 s, and the
-transistor run the rest, because it keeps the modeswitch bench's 20 ns step so that its excursion is that
-bench's own (12.89 mV at tt and 18.42 mV at ff_hot in both).
+digits shown. The times are wall-clock from the run folder of ea1393b, two corners at once. On fc3a59a the
+machine was busier and every deck took three to five times as long. Of the added time, the two open-loop
+decks take 8 to 15 s, the model 3 to 6 s, and the transistor run the rest, because it keeps the modeswitch
+bench's 20 ns step so that its excursion is that bench's own (12.89 mV at tt and 18.42 mV at ff_hot in
+both).
