@@ -203,7 +203,7 @@ proc resample {points times} {
     return $values
 }
 
-# Fine at the edge, where the bias lines take the charge of the mode inverters, coarse along the ramp
+# Fine near the edge, where ICG takes its kick, and coarse along the ramp
 set grid {}
 for {set k 0} {$k < 200} {incr k} {
     lappend grid [expr {$k * 10e-9}]
