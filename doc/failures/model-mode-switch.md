@@ -65,7 +65,7 @@ decks take 8 to 15 s, the model 3 to 6 s, and the transistor run the rest, becau
 bench's 20 ns step so that its excursion is that bench's own (12.89 mV at tt and 18.42 mV at ff_hot in
 both).
 
-With the core from its schematic, the same bench at tt (`signoff sim` of a copy of the configuration with
-the proposed row, `--schematic`, commit 00735c7) gave 6.07 mV from the model against 6.22 mV from the
-transistors, 2.29 %. The kick is about half as large there, so part of it comes through the extracted
-wiring, and the tables follow it in either view.
+With the core from its schematic, the same bench at tt (`signoff sim` of a copy of the configuration with a
+row on mode_switch_error_pct, `--schematic`, commit 00735c7) gave 6.07 mV from the model against 6.22 mV
+from the transistors, 2.29 %. The excursion is about half that of the extracted core, which suggests that
+part of the kick at the edge comes through the extracted wiring. The tables follow it in either view.
