@@ -33,7 +33,7 @@ its 10 to 90 % span. The run at 0 V gives the current of M11 with M6, and that c
 of the other run gives M10 with M8. The bench writes the change of each from its low-power level on a time
 grid from the edge (10 ns for 2 us, 50 ns to 10 us, 250 ns beyond), and after a rising edge from settled
 low-power mode the model's M11 and M10 follow those tables while the other bias currents follow the ramp. A
-falling edge, or a rise from part way down, still moves M10 and M11 together; no row holds the fall.
+falling edge, or a rise from part way down, still moves M10 and M11 together, and no row holds the fall.
 
 At 0 V on X, M11 runs at a larger Vsd, so both tables change a few percent more over the edge than the stage
 deck's currents do (105 uA at tt, where that deck gives 98 uA for M11 and 3 uA for M6). That part cancels in
