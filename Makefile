@@ -109,13 +109,23 @@ build/model/dunrail.vvp: model/dunrail.sv
 tcltest:
 	tclsh tests/all.tcl
 
+# The configurations run side by side, because the core's DRC, LVS and extraction use one core each while
+# the benches of the other fill the rest. Each log is printed whole once its run ends.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
 signoff: netlist layout
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || true
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  TIMEFORMAT="signoff run $$config: %U s user and %S s system CPU, %R s wall"; \
-	  time signoff run $$config || exit $$?; \
-	done
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  ( TIMEFORMAT="signoff run $$config: %U s user and %S s system CPU, %R s wall"; \
+	    time signoff run $$config ) > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: tcltest signoff
 
