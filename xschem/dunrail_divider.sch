@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {A plain three-quarter tap: four equal units, one above FB and three below.
-The accuracy comes from the loop gain of the first stage, not from an offset in the ratio.} 100 -220 0 0 0.25 0.25 {}
+The accuracy comes from the loop gain of the first stage, not from an offset in the ratio.
+CFF carries no DC current, so the ratio is the resistors' alone.} 100 -220 0 0 0.25 0.25 {}
 C {iopin.sym} 300 -80 0 1 {name=p1 lab=VOUT}
 C {opin.sym} 760 50 0 0 {name=p2 lab=FB}
 C {iopin.sym} 60 400 0 1 {name=p3 lab=VSS}
@@ -47,3 +48,11 @@ N 1000 140 960 140 {lab=VSS}
 N 960 140 960 400 {lab=VSS}
 N 980 200 960 200 {lab=VSS}
 N 1000 230 1000 400 {lab=VSS}
+N 860 -30 860 -50 {lab=FB}
+C {lab_pin.sym} 860 -50 0 1 {name=l3 lab=FB}
+N 860 30 860 60 {lab=VOUT}
+C {lab_pin.sym} 860 60 0 1 {name=l4 lab=VOUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 0 0 0 {name=CFF W=32 L=32 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {2 pF across R1, 5 MHz with R1: FB keeps its 3/4 tap
+through the loop's crossover, so the pair's gate adds no pole there.
+c1, the bottom plate, on VOUT} 900 -40 0 0 0.2 0.2 {}
