@@ -80,9 +80,10 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1780 600 0 0 {name=M8_6 W=1 L=2 nf=1 model=nfet_
 T {M8_1 to M8_6: 1:1 with M7} 1240 505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2400 100 0 0 {name=M9 W=2 L=0.5 nf=1 mult=42 model=nfet_01v8 spiceprefix=X body=VSS}
 T {30 to 135 uA, short for fT} 2430 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 5800 300 0 0 {name=CVCN W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
-T {3.4 pF, so VCN follows A through Cgs9
-by only 6 % at the local loop crossover} 5830 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 5800 300 0 0 {name=CVCN W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=3 body=VSS}
+T {three 3.4 pF units: VCN holds still against
+the supply ripple that IREP carries, and
+follows A through Cgs9 less} 5830 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3700 300 0 0 {name=M9C2 W=2 L=0.5 nf=1 mult=10 model=nfet_01v8 spiceprefix=X body=VSS}
 T {M9 at its density} 3730 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3700 600 0 0 {name=M10D_1 W=30 L=8 nf=2 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
