@@ -54,3 +54,41 @@ command, 2026-12-25), and rejection at 100 kHz below its row (see the note on re
 rework). The three attempts are spent, so the stretch row stands as missed with 11.2 dB at tt as its figure
 on the current design. CNG_ and CVB_ stay, because the rework keeps the path through vb that they damp.
 On the first rework alone, taking CVB_ out moved rejection at 1 MHz at tt from 13.9 to 6.0 dB.
+
+## Three attempts after the review of the drawn core
+
+The sign-off run with the core extracted gave 13.6, 9.9 and 16.2 dB at 1 MHz (tt, ss_cold, ff_hot) and
+29.2 dB at 100 kHz at ss_cold. All figures below are from `signoff sim signoff/dunrail.toml psrr --corner
+CORNER --schematic`, schematic. On the schematic, before the attempts (commit 13536aa), the bench gave 18.9,
+14.8 and 22.0 dB at 1 MHz, so the extraction costs about 5 dB there.
+
+We probed the ripple at 1 MHz and 100 kHz at ss_cold in a copy of the bench, with an ideal 1 nF capacitor
+holding one node at a time (diagnosis only, commit 4430a39). VOUT moved from -15.0 dB at 1 MHz and -28.0 dB
+at 100 kHz to:
+
+| Node held | At 1 MHz | At 100 kHz |
+|---|---|---|
+| VCN to VSS | -17.9 dB | -38.4 dB |
+| p11 to VIN | -16.9 dB | -8.7 dB |
+| ICG or ITAIL to VSS | -15.7 or -15.0 dB | -23.3 or -27.9 dB |
+| d1, d2 to VIN, or n7 to VSS | -10.0 to -11.1 dB | -21.2 to -22.0 dB |
+
+A plain 1 pF from p11 to VSS gave -21.6 dB at 1 MHz and -44.1 dB at 100 kHz. The rejection at 100 kHz is a
+partial cancellation between the ICG path and the others, which is why holding ICG makes it worse.
+
+| Attempt | Change | At 1 MHz, tt / ss_cold / ff_hot | At 100 kHz | Least, 100 kHz to 10 MHz | Outcome |
+|---|---|---|---|---|---|
+| before | commit 13536aa | 18.9 / 14.8 / 22.0 dB | 50.3 / 28.0 / 48.3 dB | 14.1 / 12.6 / 13.5 dB | |
+| 1 | CFF, 2 pF across the divider's top unit (commit 4430a39) | 19.1 / 15.0 / 22.1 dB | 50.3 / 28.0 / 48.3 dB | 14.8 / 13.0 / 14.5 dB | kept for the margin, no help here |
+| 2 | CVCN in three units, 10 pF (commit fe2d349) | 21.3 / 17.3 / 24.7 dB | 37.9 / 33.7 / 47.9 dB | 15.1 / 13.4 / 14.8 dB | kept |
+| 3 | tail current boosted with the load (fe2d349 with the sense device of the note on the line step) | 31.4 / 26.8 / 33.9 dB | 47.6 / 40.9 / 56.4 dB | 20.0 / 15.9 / 20.8 dB | taken back, the probe at X gives no figure |
+
+Two units of CVCN gave 20.8, 16.8 and 24.1 dB at 1 MHz and 42.0, 30.7 and 56.7 dB at 100 kHz. Three units
+move the core start-up at ss_cold by nothing (20.74 us on the schematic with one unit and with three, core
+start-up bench). The rows of the mode switch at ff_hot stay between 6.9 and 15.6 mV (modeswitch bench,
+schematic, fe2d349, rising and falling at 0, 0.1 and 1 mA).
+
+Attempt 2 reaches 30 dB at 100 kHz at every corner on the schematic and 17.3 dB at 1 MHz at ss_cold. With the
+5 dB that the extraction cost before, the stretch row is likely still missed at ss_cold once the core is
+redrawn. Attempt 3 shows that more gm in the pair at full load is the strongest lever, and the note on the
+line step says what it needs before it can stay.
