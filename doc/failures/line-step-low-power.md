@@ -45,17 +45,20 @@ belong to the common-gate family and the bias, which this work did not change.
 
 The boosted tail met 3 % on the schematic and left the light-load margins unchanged, but the
 stability bench's probe at X gave no figure at 10 mA in fast mode at tt and ff_hot and at 1 mA in fast mode at
-ss_cold ("the loop gain is not positive at the first frequency"). MPS sits on the first stage's side of the
-probe. The pair supplies the systematic current at X (I10 less I11, about 0.5 uA at 10 mA) as a fixed
-fraction of the tail, so a larger tail puts more current into X, which lowers X, which raises MPS's current
-again. That inner loop has more gain than the first stage's output conductance, so the stage's output
-conductance at X turns negative with the outer loop cut. The closed loop regulated at every point, but the
-locked margin rows read the probe at X. A copy of MP placed in the pass cell, on MP's side of the probe, with
-its current brought back to the tail through a new port, would avoid this. It changes the ports of the pass
-cell and the core and was not tried.
+ss_cold ("the loop gain is not positive at the first frequency"). The pair supplies the systematic current at
+X (I10 less I11, about 0.5 uA at 10 mA) as a fixed share of the tail, so a larger tail puts more current into
+X, which lowers X and raises MPS's current again. That inner loop, X to MPS to the tail and back through the
+pair, has a gain above one at DC. We moved MPS into a copy of the pass cell, on MP's side of the probe, with
+its current brought to the first stage through a new port (diagnosis only, netlists under build/). The
+probe at FB then failed at the same three points instead (FB's loop gain at 1 kHz negative, -176.8 deg at
+ff_hot), because the inner loop is then closed while FB is cut. The inner loop would also latch X low
+whenever the outer loop is lost, for example in saturation at start-up, so the boosted tail in this form is
+unsafe and not a probe artefact. Its sign follows the pair's systematic and random current at X, which
+mismatch can take either way.
 
 ## Status
 
 The line-step rows are proposed at every corner with a 3 % target. The low-power rows miss at every
 corner and the fast-mode row misses at ff_hot. The fix needs ICG to be held against the supply in the bias,
-or M10 and M11 to follow ICG together, or the boosted tail with its sense device on MP's side.
+or M10 and M11 to follow ICG together. A tail boosted with the load would need a first stage whose current at
+X does not scale with its tail.

@@ -90,5 +90,5 @@ schematic, fe2d349, rising and falling at 0, 0.1 and 1 mA).
 
 Attempt 2 reaches 30 dB at 100 kHz at every corner on the schematic and 17.3 dB at 1 MHz at ss_cold. With the
 5 dB that the extraction cost before, the stretch row is likely still missed at ss_cold once the core is
-redrawn. Attempt 3 shows that more gm in the pair at full load is the strongest lever, and the note on the
-line step says what it needs before it can stay.
+redrawn. Attempt 3 shows that more gm in the pair at full load is the strongest lever. The note on the line step
+says why the boosted tail in that form cannot stay.
