@@ -11,7 +11,10 @@ signoff/dunrail.toml that adds the bench):
 | ss_cold | 4.87 % | 2.19 % | 4.06 % | 2.31 % |
 | ff_hot | 6.55 % | 2.76 % | 6.81 % | 3.11 % |
 
-The worst point is always the falling step in low-power mode (1.127 V at tt). The datasheet's line-step
+At tt and ss_cold the worst point is the falling step in low-power mode (1.127 V at tt). At ff_hot it is
+the rising step, in both modes: VOUT falls to 1.118 V in low-power mode and 1.163 V in fast mode after VIN
+rises (commit fe2d349), because X overtakes VIN and MP's Vsg ends 4.7 mV below its final value at the end of
+the edge. The datasheet's line-step
 curve gave 1.070 V at tt with the core extracted, on a different sequence. The target is 3 %.
 
 ## Trace
@@ -24,12 +27,15 @@ We ran the bench's deck at tt in low-power mode with more nodes saved (schematic
 - With the bias on its own constant supply (diagnosis only, a copy of the core netlist) the same deck gave
   2.1 %. Holding ICG alone that way gave 2.6 %, VCN alone 5.2 %, ITAIL alone 5.0 %.
 
-Most of the dip therefore comes from ICG, which falls by 14 % between VIN 1.98 and 1.5 V (7.8 to 6.7 uA in
+Most of the dip at tt therefore comes from ICG, which falls by 14 % between VIN 1.98 and 1.5 V (7.8 to 6.7 uA in
 the operating point at tt, low-power mode, 1 mA; ITAIL falls by the same share). The
 drop reaches M10, the sink at A, through RD10 sooner than it reaches M11, the source into X, through M12
 and the p11 line. While M11 still gives the old current and M10 already takes less, X rises and MP turns
 down. On the rising step it is the other way round, and VOUT rises to 1.228 V. MP's own output conductance
-alone accounts for the remaining 2 %.
+alone accounts for the remaining 2 %. On commit fe2d349, ICG alone from the constant supply gives 2.0 % at tt
+in low-power mode, and a 1 MOhm, 3.4 pF filter on the tail's gate adds only 0.2 % to that. At ff_hot the
+same constant ICG leaves 2.4 % in fast mode but 11.9 % in low-power mode, so the rising step there has
+another cause, not traced yet.
 
 A capacitor of 1 pF from p11 to VSS (diagnosis only) lifted the least VOUT on the falling step from 1.127 to
 1.178 V, but gave a larger excursion the other way (4.9 % in all), and 3 pF upset the run (47 %). The p11 line and ICG
