@@ -33,7 +33,7 @@ drop reaches M10, the sink at A, through RD10 sooner than it reaches M11, the so
 and the p11 line. While M11 still gives the old current and M10 already takes less, X rises and MP turns
 down. On the rising step it is the other way round, and VOUT rises to 1.228 V. MP's own output conductance
 alone accounts for the remaining 2 %. On commit fe2d349, ICG alone from the constant supply gives 2.0 % at tt
-in low-power mode, and a 1 MOhm, 3.4 pF filter on the tail's gate adds only 0.2 % to that. At ff_hot the
+in low-power mode, and a 1 MOhm, 3.4 pF filter on the tail's gate takes only 0.2 % more off. At ff_hot the
 same constant ICG leaves 2.4 % in fast mode but 11.9 % in low-power mode, so the rising step there has
 another cause, not traced yet.
 
