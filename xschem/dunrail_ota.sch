@@ -32,6 +32,16 @@ T {gm/Id 26 at 1 uA
 and 23 at 6 uA} 700 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1620 100 0 1 {name=M2 W=40 L=1 nf=4 model=nfet_01v8_lvt spiceprefix=X mult=1 body=VSS}
 T {matched to M1} 1650 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 6000 300 0 0 {name=CVCN_2 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 6160 300 0 0 {name=CVCN_3 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+C {lab_pin.sym} 5980 300 0 0 {name=l212 lab=VCN}
+C {lab_pin.sym} 6020 270 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 6020 330 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 6140 300 0 0 {name=l215 lab=VCN}
+C {lab_pin.sym} 6180 270 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 6180 330 0 1 {name=l217 lab=VSS}
+T {CVCN_2, CVCN_3: 10 pF on VCN with CVCN,
+against the supply ripple that IREP carries} 5990 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -400 0 0 {name=M3_1 W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 940 -400 0 0 {name=M3_2 W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1020 -400 0 0 {name=M3_3 W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN hide_texts=true}
@@ -80,10 +90,9 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1780 600 0 0 {name=M8_6 W=1 L=2 nf=1 model=nfet_
 T {M8_1 to M8_6: 1:1 with M7} 1240 505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2400 100 0 0 {name=M9 W=2 L=0.5 nf=1 mult=42 model=nfet_01v8 spiceprefix=X body=VSS}
 T {30 to 135 uA, short for fT} 2430 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 5800 300 0 0 {name=CVCN W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=3 body=VSS}
-T {three 3.4 pF units: VCN holds still against
-the supply ripple that IREP carries, and
-follows A through Cgs9 less} 5830 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 5800 300 0 0 {name=CVCN W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {3.4 pF, so VCN follows A through Cgs9
+by only 6 % at the local loop crossover} 5830 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3700 300 0 0 {name=M9C2 W=2 L=0.5 nf=1 mult=10 model=nfet_01v8 spiceprefix=X body=VSS}
 T {M9 at its density} 3730 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3700 600 0 0 {name=M10D_1 W=30 L=8 nf=2 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
