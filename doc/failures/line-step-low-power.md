@@ -35,7 +35,8 @@ down. On the rising step it is the other way round, and VOUT rises to 1.228 V. M
 alone accounts for the remaining 2 %. On commit fe2d349, ICG alone from the constant supply gives 2.0 % at tt
 in low-power mode, and a 1 MOhm, 3.4 pF filter on the tail's gate takes only 0.2 % more off. At ff_hot the
 same constant ICG leaves 2.4 % in fast mode but 11.9 % in low-power mode, so the rising step there has
-another cause. In the same run p11 falls 6 mV behind VIN during the rising edge at ff_hot, which gives M11
+another cause. In the bench's deck at ff_hot in low-power mode with more nodes saved (commit fe2d349), p11
+falls 6 mV behind VIN during the rising edge, which gives M11
 about 2 uA more into X, but this has not been confirmed.
 
 A capacitor of 1 pF from p11 to VSS (diagnosis only) lifted the least VOUT on the falling step from 1.127 to
