@@ -32,6 +32,16 @@ T {gm/Id 26 at 1 uA
 and 23 at 6 uA} 700 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1620 100 0 1 {name=M2 W=40 L=1 nf=4 model=nfet_01v8_lvt spiceprefix=X mult=1 body=VSS}
 T {matched to M1} 1650 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 6000 300 0 0 {name=CVCN_2 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 6160 300 0 0 {name=CVCN_3 W=20 L=20 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+C {lab_pin.sym} 5980 300 0 0 {name=l212 lab=VCN}
+C {lab_pin.sym} 6020 270 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 6020 330 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 6140 300 0 0 {name=l215 lab=VCN}
+C {lab_pin.sym} 6180 270 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 6180 330 0 1 {name=l217 lab=VSS}
+T {CVCN_2, CVCN_3: 10 pF on VCN with CVCN,
+against the supply ripple that IREP carries} 5990 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 -400 0 0 {name=M3_1 W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 940 -400 0 0 {name=M3_2 W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN hide_texts=true}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1020 -400 0 0 {name=M3_3 W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN hide_texts=true}
