@@ -23,6 +23,7 @@ C {iopin.sym} 2700 400 0 0 {name=p7 lab=VOUT}
 C {ipin.sym} 600 500 0 0 {name=p8 lab=ITAIL}
 C {ipin.sym} 3600 200 0 0 {name=p9 lab=ICG}
 C {ipin.sym} 6300 -480 0 0 {name=p10 lab=VCN}
+C {ipin.sym} 7000 500 0 0 {name=p11 lab=KICK}
 C {sky130_fd_pr/nfet3_01v8.sym} 760 600 0 0 {name=MT W=4 L=4 nf=1 mult=6 model=nfet_01v8 spiceprefix=X body=VSS}
 T {ITAIL diode, 2 to 8 uA} 790 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 960 600 0 0 {name=M0 W=4 L=4 nf=1 mult=6 model=nfet_01v8 spiceprefix=X body=VSS}
@@ -491,8 +492,8 @@ C {lab_pin.sym} 3680 300 0 0 {name=l73 lab=VCN}
 N 3600 200 3900 200 {lab=ICG}
 N 3720 200 3720 270 {lab=ICG}
 N 3900 200 3900 220 {lab=ICG}
-N 3900 280 3900 320 {lab=icg10}
-C {lab_pin.sym} 3900 320 0 1 {name=l74 lab=icg10}
+N 3900 280 3900 320 {lab=icg10r}
+C {lab_pin.sym} 3900 320 0 1 {name=l74 lab=icg10r}
 C {lab_pin.sym} 3880 250 0 0 {name=l75 lab=VSS}
 N 3720 330 3720 540 {lab=a10}
 N 3720 570 3720 540 {lab=a10}
@@ -564,3 +565,70 @@ N 6400 400 6370 400 {lab=VSS}
 N 6400 500 6370 500 {lab=VSS}
 N 6400 600 6370 600 {lab=VSS}
 N 6370 -300 6370 700 {lab=VSS}
+T {START-UP OF THE P11 LINE} 7000 -760 0 0 0.3 0.3 {}
+T {At every start M10 would take its share of ICG through RD10 within a microsecond, while M12's one ICG slews the
+90 pF of p11, so M11 sourced nothing into X for microseconds and VOUT went to VIN. KICK arms the sense while the
+reference starts. Until MSP shows M11 at about 90 % of its final current, kick11 pulls p11 down at several times
+ICG (MKS, MKC), opens RD10 (MKR) and holds icg10 low (MKD), so M10 turns on only after M11. In operation M11 runs
+at its full current and the kick rests off.} 7000 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7100 -400 0 0 {name=MSP W=3 L=12 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
+T {a tenth of an M11D unit,
+same L as the family} 7130 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 7100 300 0 0 {name=MSN W=1.8 L=8 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {0.9 of MSP's final current,
+same L as M10D} 7130 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7400 -400 0 0 {name=MKIP W=1 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
+T {inverter of sense11} 7430 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 7400 300 0 0 {name=MKIN W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {L 1, so the slow
+sense draws little} 7430 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 7700 0 0 0 {name=MKS W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {kick switch} 7730 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 7700 300 0 0 {name=MKC W=40 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {several times ICG, short
+for a small gate on ICG} 7730 335 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7120 -430 0 1 {name=l200 lab=VIN}
+C {lab_pin.sym} 7080 -400 0 0 {name=l201 lab=p11}
+N 7120 -370 7120 270 {lab=sense11}
+C {lab_wire.sym} 7120 -100 0 0 {name=l202 lab=sense11}
+C {lab_pin.sym} 7080 300 0 0 {name=l203 lab=ICG}
+C {lab_pin.sym} 7120 330 0 1 {name=l204 lab=VSS}
+C {lab_pin.sym} 7420 -430 0 1 {name=l205 lab=VIN}
+C {lab_pin.sym} 7380 -400 0 0 {name=l206 lab=sense11}
+C {lab_pin.sym} 7380 300 0 0 {name=l207 lab=sense11}
+N 7420 -370 7420 270 {lab=kick11}
+C {lab_wire.sym} 7420 -100 0 0 {name=l208 lab=kick11}
+C {lab_pin.sym} 7420 330 0 1 {name=l209 lab=VSS}
+C {lab_pin.sym} 7720 -30 0 1 {name=l210 lab=p11}
+C {lab_pin.sym} 7680 0 0 0 {name=l211 lab=kick11}
+N 7720 30 7720 270 {lab=kk}
+C {lab_wire.sym} 7720 150 0 0 {name=l212 lab=kk}
+C {lab_pin.sym} 7680 300 0 0 {name=l213 lab=ICG}
+C {lab_pin.sym} 7720 330 0 1 {name=l214 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 8000 -400 0 0 {name=MKBP W=1 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
+T {inverter of kick11} 8030 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 8000 300 0 0 {name=MKBN W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {as MKIN} 8030 335 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8020 -430 0 1 {name=l215 lab=VIN}
+C {lab_pin.sym} 7980 -400 0 0 {name=l216 lab=kick11}
+C {lab_pin.sym} 7980 300 0 0 {name=l217 lab=kick11}
+N 8020 -370 8020 270 {lab=kick11b}
+C {lab_wire.sym} 8020 -100 0 0 {name=l218 lab=kick11b}
+C {lab_pin.sym} 8020 330 0 1 {name=l219 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 8300 0 0 0 {name=MKR W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {in series with RD10, under
+a tenth of its 14 kOhm} 8330 35 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8320 -30 0 1 {name=l220 lab=icg10r}
+C {lab_pin.sym} 8280 0 0 0 {name=l221 lab=kick11b}
+C {lab_pin.sym} 8320 30 0 1 {name=l222 lab=icg10}
+C {sky130_fd_pr/nfet3_01v8.sym} 8300 300 0 0 {name=MKD W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {holds M10 off} 8330 335 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8320 270 0 1 {name=l223 lab=icg10}
+C {lab_pin.sym} 8280 300 0 0 {name=l224 lab=kick11}
+C {lab_pin.sym} 8320 330 0 1 {name=l225 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 7200 500 0 0 {name=MSE W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {arms the kick while
+the reference starts} 7230 535 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7220 470 0 1 {name=l226 lab=sense11}
+N 7000 500 7180 500 {lab=KICK}
+C {lab_pin.sym} 7220 530 0 1 {name=l227 lab=VSS}
