@@ -75,7 +75,9 @@ blocks: netlist
 CROSSINGS_OUT ?= build/signoff/crossings
 CROSSINGS_JOBS ?= 2
 CROSSINGS := ss_hot_low:1.5:85 ss_hot_high:1.98:85 ff_cold_low:1.5:-40 ff_cold_high:1.98:-40 \
-             ff_hot_low:1.5:85 ss_cold_rc_low:1.5:-40 ff_hot_rc_high:1.98:85
+             ff_hot_low:1.5:85 ss_cold_rc_low:1.5:-40 ff_hot_rc_high:1.98:85 \
+             sf_cold_low:1.5:-40 sf_cold_high:1.98:-40 sf_hot_low:1.5:85 sf_hot_high:1.98:85 \
+             fs_cold_low:1.5:-40 fs_cold_high:1.98:-40 fs_hot_low:1.5:85 fs_hot_high:1.98:85
 empty :=
 space := $(empty) $(empty)
 comma := ,

@@ -61,18 +61,19 @@ xfixture_running_hi core_running_hi pass_running_hi core_running_hi vin_running_
 + fb_running_hi x_running_hi vout_running_hi en_running_hi mode_running_hi ibleed_running_hi core_fixture
 .ic v(xcore_running.xbias.ng)=0.55 v(xcore_running_hi.xbias.ng)=0.55
 
-* A ramped core must settle within 10% of the running core of its mode, the band of the start-up row.
+* A ramped core must settle within 10% of the running core of its mode, the band of the start-up row. The
+* run lasts 200 us past the slow ramp, so that a late start still gives a figure.
 .control
 save i(vcore_fast) i(vcore_slow) i(vcore_running) i(vcore_fast_hi) i(vcore_slow_hi) i(vcore_running_hi)
-tran 20n 150u
+tran 20n 300u
 set wr_singlescale
 set wr_vecnames
 wrdata core_fast.txt i(vcore_fast)
 wrdata core_slow.txt i(vcore_slow)
 wrdata core_fast_hi.txt i(vcore_fast_hi)
 wrdata core_slow_hi.txt i(vcore_slow_hi)
-meas tran running avg i(vcore_running) from=140u to=150u
-meas tran running_hi avg i(vcore_running_hi) from=140u to=150u
+meas tran running avg i(vcore_running) from=290u to=300u
+meas tran running_hi avg i(vcore_running_hi) from=290u to=300u
 if (abs(running) < 10u) | (abs(running_hi) < 10u)
   echo "Error: the core started by hand is not running, so it is no reference"
 end

@@ -582,8 +582,9 @@ T {inverter of sense11} 7430 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 7400 300 0 0 {name=MKIN W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
 T {L 1, so the slow
 sense draws little} 7430 335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 7700 0 0 0 {name=MKS W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
-T {kick switch} 7730 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 7700 0 0 0 {name=MKS W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {kick switch, L 0.5 so that it
+leaks little from p11 when hot} 7730 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 7700 300 0 0 {name=MKC W=40 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
 T {several times ICG, short
 for a small gate on ICG} 7730 335 0 0 0.2 0.2 {}
@@ -621,8 +622,9 @@ a tenth of its 14 kOhm} 8330 35 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8320 -30 0 1 {name=l220 lab=icg10r}
 C {lab_pin.sym} 8280 0 0 0 {name=l221 lab=kick11b}
 C {lab_pin.sym} 8320 30 0 1 {name=l222 lab=icg10}
-C {sky130_fd_pr/nfet3_01v8.sym} 8300 300 0 0 {name=MKD W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
-T {holds M10 off} 8330 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 8300 300 0 0 {name=MKD W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
+T {holds M10 off; L 0.5 for
+low leakage from icg10} 8330 335 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8320 270 0 1 {name=l223 lab=icg10}
 C {lab_pin.sym} 8280 300 0 0 {name=l224 lab=kick11}
 C {lab_pin.sym} 8320 330 0 1 {name=l225 lab=VSS}
