@@ -19,8 +19,8 @@ so Cc never loads X.
 
 | Cell | Kind | Ports |
 |---|---|---|
-| dunrail_bias | xschem, drawn by hand | VIN VSS EN MODE ITAIL ICG IREP IBLEED ENB FAST FASTB |
-| dunrail_ota | xschem, drawn by hand | VIN VSS REF FB X A VOUT ITAIL ICG VCN |
+| dunrail_bias | xschem, drawn by hand | VIN VSS EN MODE ITAIL ICG IREP IBLEED ENB FAST FASTB KICK |
+| dunrail_ota | xschem, drawn by hand | VIN VSS REF FB X A VOUT ITAIL ICG VCN KICK |
 | dunrail_pass | xschem, drawn by hand | VIN VSS X VOUT IBLEED ENB FAST FASTB |
 | dunrail_divider | xschem, drawn by hand | VOUT FB VSS |
 | dunrail_cout | xschem, drawn by hand | VOUT VSS |
@@ -34,6 +34,8 @@ The first stage and bias differ from the plan in these ways, each with a note in
   near 0.3 V in low-power mode and about 60 mV lower in fast mode.
 - M10 takes ICG through one resistor unit (RD10), so a change of ICG reaches A as late as it reaches X
   through M12, the p11 line and M11. Supply ripple on ICG then no longer integrates on Cc.
+- At every start a sense on the p11 line, armed by the bias's KICK, pulls p11 down and keeps M10 off until
+  M11 runs, because p11 slews for microseconds while M10 would follow ICG within one.
 - The accuracy comes from the stage's gain and matching, with a plain three-quarter divider: the M11 family
   runs in strong inversion at L 12, and the common-gate current is 30 uA in low-power mode and 130 uA in
   fast mode.
