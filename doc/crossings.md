@@ -69,3 +69,43 @@ regulation bench over its load steps in each mode, with no mismatch.
 
 The three start-up cases are not mended. Each stays listed in `signoff/pending` until it is mended and
 kept as a row.
+
+## Core start-up at the skewed corners
+
+After the fix of the fast mirrors' gate line (see the note on the fast line's creep), the core start-up bench
+was run once more, alone, at the eight corners of process sf and fs (both temperature ends at both input
+limits) and at the three crossings that had missed before. The passives are high at -40 C and low at 85 C.
+Every figure is from the schematic, on commit bc0d9e6, with the bench's window running 200 us past the
+slow ramp. The four other crossings (ss_hot_low, ss_hot_high, ff_cold_low, ff_hot_low) were not rerun.
+
+```
+signoff sim benches/crossings.toml core_startup --corner sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,\
+  fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high,ff_cold_high,ff_hot_rc_high,ss_cold_rc_low \
+  --schematic -j 2 --out build/signoff/crossings/core_startup
+```
+
+The run was made on 2026-12-26 from 00:08 to 00:40 UTC, 58 minutes of CPU. Each figure is the later of the ramps of its mode, from VIN
+at 95 % to the last entry of the core's supply current into 10 % of its final value (0 when it never leaves
+the band). The row is at most 20 us, and the target 15 us.
+
+| Crossing | Process | VIN | Temperature | Low-power, 100 ns ramp | Low-power, 100 us ramp | Fast, 100 ns ramp | Fast, 100 us ramp | Figure |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold_low | sf | 1.5 V | -40 C | 8.80 us | 9.02 us | 6.88 us | 12.40 us | 12.40 us |
+| sf_cold_high | sf | 1.98 V | -40 C | 5.78 us | 0 | 3.77 us | 0 | 5.78 us |
+| sf_hot_low | sf | 1.5 V | 85 C | 5.17 us | 0 | 4.13 us | 0 | 5.17 us |
+| sf_hot_high | sf | 1.98 V | 85 C | 4.14 us | 0 | 2.94 us | 0 | 4.14 us |
+| fs_cold_low | fs | 1.5 V | -40 C | 7.35 us | 2.47 us | 7.47 us | 6.04 us | 7.47 us |
+| fs_cold_high | fs | 1.98 V | -40 C | 4.74 us | 0 | 2.97 us | 0 | 4.74 us |
+| fs_hot_low | fs | 1.5 V | 85 C | 4.74 us | 0 | 4.10 us | 0 | 4.74 us |
+| fs_hot_high | fs | 1.98 V | 85 C | 18.86 us * | 6.23 us | 2.56 us | 0 | 18.86 us * |
+| ff_cold_high | ff | 1.98 V | -40 C | 3.97 us | 0 | 2.41 us | 0 | 3.97 us |
+| ff_hot_rc_high | ff, R and C high | 1.98 V | 85 C | 30.70 us * | 23.17 us * | 2.70 us | 0 | 30.70 us * |
+| ss_cold_rc_low | ss, R and C low | 1.5 V | -40 C | 7.26 us | 8.06 us | 7.45 us | 8.46 us | 8.46 us |
+
+Figures over the 15 us target are marked with an asterisk; the two at ff_hot_rc_high also miss the 20 us row.
+
+- ff_cold_high (26.2 us before) and ss_cold_rc_low (24.0 us before) now start within 9 us, and the slow fast
+  mode start at sf, -40 C, 1.5 V (88.1 us on the schematic before the fix) within 12.4 us.
+- ff_hot_rc_high misses in low-power mode, 30.7 us after the 100 ns ramp and 23.2 us after the 100 us ramp,
+  and fs_hot_high gives 18.9 us after the 100 ns ramp. Both are hot at 1.98 V, where the earlier run saw the
+  supply current start above its final value and decay into the band over tens of microseconds. Not traced.
