@@ -74,23 +74,26 @@ if (vecmin(ends) < 1.164) | (vecmax(ends) > 1.236)
 end
 
 * FIGURES
-* The worst case counts zero when VOUT never passes 1.2 V, so that a regulator settling low cannot meet
-* the row by a negative figure.
+* The worst start and the dip's return are held apart, because they have separate causes. Each counts
+* zero when VOUT never passes 1.2 V, so that a regulator settling low cannot meet a row by a negative figure.
 let short_mv = (peak_short - 1.2) * 1e3
 let mid_mv = (peak_mid - 1.2) * 1e3
 let long_mv = (peak_long - 1.2) * 1e3
 let enable_mv = (peak_enable - 1.2) * 1e3
 let dip_mv = (peak_dip - 1.2) * 1e3
-let peaks = vector(5)
-let peaks[0] = short_mv
-let peaks[1] = mid_mv
-let peaks[2] = long_mv
-let peaks[3] = enable_mv
-let peaks[4] = dip_mv
-let peak_mv = vecmax(peaks)
-if peak_mv < 0
-  let peak_mv = 0
+let starts = vector(4)
+let starts[0] = short_mv
+let starts[1] = mid_mv
+let starts[2] = long_mv
+let starts[3] = enable_mv
+let start_mv = vecmax(starts)
+if start_mv < 0
+  let start_mv = 0
 end
-print short_mv mid_mv long_mv enable_mv dip_mv peak_mv
+let return_mv = dip_mv
+if return_mv < 0
+  let return_mv = 0
+end
+print short_mv mid_mv long_mv enable_mv dip_mv start_mv return_mv
 .endc
 .end
