@@ -2,8 +2,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dunrail_core.tcl
 
 # DEVICES
-# Name, kind, W, L and nf of one unit, units, and nets (D G S, the ends of a chain, or c0 c1). The
-# sizes are those of the schematics of dunrail_bias and dunrail_ota.
+# Name, kind, W, L and nf of one unit, units, and nets (D G S, the ends of a chain, or c0 c1). A fourth
+# MOS net is a body other than the row's rail. The sizes are those of the schematics of dunrail_bias and
+# dunrail_ota.
 set devices {}
 
 # Enable and mode inverters
@@ -42,7 +43,7 @@ append devices {
 append devices {
     MG1    nfet_01v8      4     2     1  4   {vb ng VSS}
     MG2    pfet_01v8_lvt  1     2     1  4   {vb vb VIN}
-    MG3    pfet_01v8_lvt  2     1     1  1   {vf FASTB vb}
+    MG3    pfet_01v8_lvt  2     1     1  1   {vf FASTB vb vf}
     MG4    pfet_01v8_lvt  0.42  20    1  1   {vf FAST mg5}
     MG5    pfet_01v8_lvt  0.42  16    1  1   {mg5 vp VIN}
     CVF    pfet_01v8_lvt  20    20    1  1   {VIN vf VIN}
@@ -87,6 +88,8 @@ append devices {
     MF22   nfet_01v8      1     0.5   1  1   {fd11 ENB VSS}
     MF23   nfet_01v8      1     0.5   1  1   {fd11 kick VSS}
     MF24   nfet_01v8      1     0.5   1  1   {FASTB modei fd11}
+    MGU1   pfet_01v8_lvt  1     1     1  1   {vfu kickb VIN}
+    MGU2   pfet_01v8_lvt  1     1     1  1   {vf FAST vfu}
 }
 
 # First stage: tail, input pair, loads and mirrors
@@ -111,14 +114,30 @@ append devices {
     M9C2   nfet_01v8      2     0.5   1  10  {icg vcn a10}
     M9C3   nfet_01v8      2     0.5   1  10  {p11 vcn a12}
     M9R    nfet_01v8      2     0.5   1  5   {vcn vcn ar}
-    CVCN   nfet_01v8      20    20    1  1   {VSS vcn VSS}
+    CVCN   nfet_01v8      20    20    1  3   {VSS vcn VSS}
     M10    nfet_01v8      30    8     2  16  {a icg10 s10}
     M10D   nfet_01v8      30    8     2  4   {a10 icg s10}
     M12    nfet_01v8      30    8     2  4   {a12 icg s10}
     M11    pfet_01v8_lvt  30    12    2  24  {X p11 s11}
     M11D   pfet_01v8_lvt  30    12    2  6   {p11 p11 s11}
     RA     res_high_po    0.5   22    1  10  {ar VSS}
-    RD10   res_high_po    0.5   22    1  1   {icg icg10}
+    RD10   res_high_po    0.5   22    1  1   {icg10r icg}
+}
+
+# Start-up sense on p11 and its kick switches
+# MKC is one W 40 finger in the schematic, drawn as four, so that its diffusion stays near a tap.
+append devices {
+    MSP    pfet_01v8_lvt  3     12    1  1   {sense11 p11 s11}
+    MSN    nfet_01v8      1.8   8     1  1   {sense11 icg s10}
+    MSE    nfet_01v8      0.42  0.15  1  1   {sense11 kick VSS}
+    MKIP   pfet_01v8_lvt  1     1     1  1   {kick11 sense11 VIN}
+    MKIN   nfet_01v8      0.42  1     1  1   {kick11 sense11 VSS}
+    MKBP   pfet_01v8_lvt  1     1     1  1   {kick11b kick11 VIN}
+    MKBN   nfet_01v8      0.42  1     1  1   {kick11b kick11 VSS}
+    MKS    nfet_01v8      1     0.5   1  1   {p11 kick11 kk}
+    MKC    nfet_01v8      10    0.5   1  4   {kk icg VSS}
+    MKR    nfet_01v8      2     0.15  1  1   {icg10r kick11b icg10}
+    MKD    nfet_01v8      1     0.5   1  1   {icg10 kick11 VSS}
 }
 
 # Compensation
@@ -145,16 +164,16 @@ proc row {well args} {
 # Capacitor row: Cc, the bias resistors as equal units, short bias NMOS. Every diffusion must stay within
 # 15 um of a tap, so only short devices share the row with Cc. The mode logic and the start-up sit next
 # to the spines to keep the tracks of FAST, FASTB and kick short.
-row n {cap CC} MF3 MF7 MF8 MF9 MF13 MF22 MF23 MF24 MK2 MF4 MF14 MF5 MS5 MS6 MS7 MD2 MNENB MNENI MNMB MNMI \
-      {chain RN RA RD10} MR1 MR2 MG1
+row n {cap CC} MF3 MF7 MF8 MF9 MF13 MF22 MF23 MF24 MG3 MK2 MF4 MF14 MF5 MS5 MS6 MS7 MD2 MNENB MNENI MNMB MNMI \
+      MSE MKIN MKBN MKS MKC MKD MKR {chain RD10 RN RA} MR1 MR2 MG1
 
 # Bias PMOS row, next to the bias NMOS so that the logic's nets stay short, logic first
-row p MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MK1 MF6 MF16 MG3 MG4 MG5 MD1 MD3 MPENB MPENI MPMB MPMI MS1 MF1 \
+row p MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MK1 MGU1 MGU2 MKIP MKBP MF6 MF16 MG4 MG5 MD1 MD3 MPENB MPENI MPMB MPMI MS1 MF1 \
       MF11 MS2 MS3 MS4 MR3 MR4 MG2
 
 # Sink rows: M10 with M10D and M12 in two mirrored rows on one source strap, the VCN, ng and FASTB
 # capacitors
-row n {part 1 2 M10 M10D M12} CVCN
+row n {part 1 2 M10 M10D M12} MSN CVCN
 row n {part 2 2 M10 M10D M12} CNG MF15
 
 # First-stage row, under its loads: M9 and its copies, the ABBA pair, M7 and M8 interdigitated, the
@@ -167,7 +186,7 @@ row p {array M3 M4 M5 M6} MO4
 
 # Source rows: M11 with M11D in three mirrored rows on one source strap
 row p {part 1 3 M11 M11D}
-row p {part 2 3 M11 M11D}
+row p {part 2 3 M11 M11D} MSP
 row p {part 3 3 M11 M11D}
 
 # Bias output mirrors with the vb and vf capacitors
@@ -347,7 +366,7 @@ proc sides {unit} {
     switch -glob $kind {
         cap* {return [list {} $nets]}
         res* {return [list [list [lindex $nets 1]] [list [lindex $nets 0]]]}
-        default {return [list [list [lindex $nets 1]] [list [lindex $nets 0] [lindex $nets 2]]]}
+        default {return [list [list [lindex $nets 1]] [list [lindex $nets 0] {*}[lrange $nets 2 end]]]}
     }
 }
 
@@ -465,10 +484,27 @@ foreach row $rows units $row_units {
     set top $device_y
     set terms {}
     foreach unit $units {
-        lassign $unit name kind params
+        lassign $unit name kind params nets
         set pad [expr {[string match res* $kind] ? 0.5 : 0}]
+        set body [lindex $nets 3]
+        if {$body ne ""} {
+            if {$well ne "n" || ![string match p* $kind]} {error "$name: only a PMOS in an NMOS row takes its own body"}
+            set pad 1.0
+        }
         lassign [place $name $kind $params [expr {$x + $pad}] $device_y] right unit_top contacts
         lappend terms {*}[terminals $unit $contacts]
+
+        # A PMOS with a body of its own gets an n-well island, with its tap on the left
+        if {$body ne ""} {
+            set tap_top [expr {$unit_top - 0.3}]
+            rect nwell $x $device_y [expr {$x + $pad + 0.2}] $unit_top
+            rect nsubdiff [expr {$x + 0.2}] [expr {$device_y + 0.3}] [expr {$x + 0.8}] $tap_top
+            rect nsubdiffcont [expr {$x + 0.415}] [expr {$device_y + 0.515}] [expr {$x + 0.585}] [expr {$tap_top - 0.215}]
+            rect locali [expr {$x + 0.3}] [expr {$device_y + 0.4}] [expr {$x + 0.7}] [expr {$tap_top - 0.1}]
+            rect viali [expr {$x + 0.415}] [expr {$device_y + 0.6}] [expr {$x + 0.585}] [expr {$tap_top - 0.3}]
+            rect metal1 [expr {$x + 0.37}] [expr {$device_y + 0.5}] [expr {$x + 0.63}] [expr {$tap_top - 0.2}]
+            lappend terms [list $body up [expr {$x + 0.5}] [expr {$tap_top - 0.2}]]
+        }
         set x [expr {$right + $pad + $unit_gap}]
         set top [expr {max($top, $unit_top)}]
     }
