@@ -237,9 +237,8 @@ Enable, low-power mode at 10 uA and 1 mA, fast mode at 1 mA, 10 mA and 0.1 mA, a
 
 ![Layout of the core](plots/layout.png)
 
-The drawn core (bias, first stage and Cc), 351 by 396 um in the GDS that `make layout` wrote on commit
-221d525, drawn by `make layout-plot`. The layout script has changed only in its comments since the picture
-was drawn.
+The drawn core (bias, first stage and Cc), 367 by 415 um in the GDS that `make layout` wrote on commit
+0432245, drawn by `make layout-plot`.
 
 ## Behaviour outside the rows
 
