@@ -163,8 +163,9 @@ proc row {well args} {
 
 # Capacitor row: Cc, the bias resistors as equal units, short bias NMOS. Every diffusion must stay within
 # 15 um of a tap, so only short devices share the row with Cc. The mode logic and the start-up sit next
-# to the spines to keep the tracks of FAST, FASTB and kick short. MG3 takes an n-well of its own on vf.
-# The kick switches of p11 sit beside RD10, so icg10r stays inside the row.
+# to the spines to keep the tracks of FAST, FASTB and kick short, and the sense's inverter comes first.
+# MG3 takes an n-well of its own on vf. The kick switches of p11 sit beside RD10, so icg10r stays inside
+# the row.
 row n {cap CC} MSE MKIN MF3 MF7 MF8 MF9 MF13 MF22 MF23 MF24 MG3 MK2 MF4 MF14 MF5 MS5 MS6 MS7 MD2 MNENB MNENI MNMB \
       MNMI MKBN MKS MKC MKD MKR {chain RD10 RN RA} MR1 MR2 MG1
 
@@ -172,8 +173,8 @@ row n {cap CC} MSE MKIN MF3 MF7 MF8 MF9 MF13 MF22 MF23 MF24 MG3 MK2 MF4 MF14 MF5
 row p MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MK1 MGU1 MGU2 MKIP MKBP MF6 MF16 MG4 MG5 MD1 MD3 MPENB MPENI MPMB MPMI MS1 MF1 \
       MF11 MS2 MS3 MS4 MR3 MR4 MG2
 
-# Sink rows: M10 with M10D and M12 in two mirrored rows on one source strap, MSN beside them on the
-# strap, the VCN, ng and FASTB capacitors
+# Sink rows: M10 with M10D and M12 in two mirrored rows on one source strap, MSN at the near end on the
+# strap, the VCN, ng and FASTB capacitors. The sense's output sense11 stays short.
 row n MSN {part 1 2 M10 M10D M12} CVCN
 row n {part 2 2 M10 M10D M12} CNG MF15
 
@@ -186,7 +187,8 @@ row n M9 M9C2 M9C3 M9C M9R {array M1 M2} {array M7 M8} MT M0
 row p {array M3 M4 M5 M6} MO4
 
 # Source rows: M11 with M11D in three mirrored rows on one source strap. MSP senses M11's current and
-# sits at the end of the middle row, on the strap.
+# sits at the near end of the middle row, on the strap. Every row holds the same share of M11 and M11D,
+# so the shifted row keeps the common centroid.
 row p {part 1 3 M11 M11D}
 row p MSP {part 2 3 M11 M11D}
 row p {part 3 3 M11 M11D}
