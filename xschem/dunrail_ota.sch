@@ -502,8 +502,8 @@ C {lab_pin.sym} 3680 300 0 0 {name=l73 lab=VCN}
 N 3600 200 3900 200 {lab=ICG}
 N 3720 200 3720 270 {lab=ICG}
 N 3900 200 3900 220 {lab=ICG}
-N 3900 280 3900 320 {lab=icg10r}
-C {lab_pin.sym} 3900 320 0 1 {name=l74 lab=icg10r}
+N 3900 280 3900 320 {lab=icg10}
+C {lab_pin.sym} 3900 320 0 1 {name=l74 lab=icg10}
 C {lab_pin.sym} 3880 250 0 0 {name=l75 lab=VSS}
 N 3720 330 3720 540 {lab=a10}
 N 3720 570 3720 540 {lab=a10}
@@ -579,8 +579,8 @@ T {START-UP OF THE P11 LINE} 7000 -760 0 0 0.3 0.3 {}
 T {At every start M10 would take its share of ICG through RD10 within a microsecond, while M12's one ICG slews the
 90 pF of p11, so M11 sourced nothing into X for microseconds and VOUT went to VIN. KICK arms the sense while the
 reference starts. Until MSP shows M11 at about 90 % of its final current, kick11 pulls p11 down at several times
-ICG (MKS, MKC), opens RD10 (MKR) and holds icg10 low (MKD), so M10 turns on only after M11. In operation M11 runs
-at its full current and the kick rests off.} 7000 -740 0 0 0.2 0.2 {}
+ICG (MKS, MKC) and MXH holds X at VIN, so M10's current cannot pull X down before M11 sources its share. In
+operation M11 runs at its full current and the kick rests off, with MXH fully off.} 7000 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 7100 -400 0 0 {name=MSP W=3 L=12 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
 T {a tenth of an M11D unit,
 same L as the family} 7130 -365 0 0 0.2 0.2 {}
@@ -626,18 +626,12 @@ C {lab_pin.sym} 7980 300 0 0 {name=l217 lab=kick11}
 N 8020 -370 8020 270 {lab=kick11b}
 C {lab_wire.sym} 8020 -100 0 0 {name=l218 lab=kick11b}
 C {lab_pin.sym} 8020 330 0 1 {name=l219 lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 8300 0 0 0 {name=MKR W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
-T {in series with RD10, under
-a tenth of its 14 kOhm} 8330 35 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8320 -30 0 1 {name=l220 lab=icg10r}
-C {lab_pin.sym} 8280 0 0 0 {name=l221 lab=kick11b}
-C {lab_pin.sym} 8320 30 0 1 {name=l222 lab=icg10}
-C {sky130_fd_pr/nfet3_01v8.sym} 8300 300 0 0 {name=MKD W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
-T {holds M10 off; L 0.5 for
-low leakage from icg10} 8330 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8320 270 0 1 {name=l223 lab=icg10}
-C {lab_pin.sym} 8280 300 0 0 {name=l224 lab=kick11}
-C {lab_pin.sym} 8320 330 0 1 {name=l225 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 8300 -400 0 0 {name=MXH W=4 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
+T {holds X at VIN against M10's
+current at fast-mode bias} 8330 -365 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8320 -430 0 1 {name=l220 lab=VIN}
+C {lab_pin.sym} 8280 -400 0 0 {name=l221 lab=kick11b}
+C {lab_pin.sym} 8320 -370 0 1 {name=l222 lab=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 7200 500 0 0 {name=MSE W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
 T {arms the kick while
 the reference starts} 7230 535 0 0 0.2 0.2 {}
