@@ -26,5 +26,5 @@ Nothing is placed in M10's gate path. RD10 runs from ICG to icg10 as before, and
 instead, through MXH (pfet_01v8_lvt, W 4 L 0.35, gate on kick11b), which sources more than M10 takes
 through M9 in fast mode. When kick11 falls, MXH turns fully off, with its gate at VIN. The same bench then
 gave 38.1, 33.2 and 47.2 dB at 100 kHz and 21.3, 16.5 and 24.8 dB at 1 MHz (tt, ss_cold, ff_hot,
-schematic, commit of this note), and the start-up peak bench kept every start within 19 mV (100 us ramp,
+schematic, commit 1949737), and the start-up peak bench kept every start within 19 mV (100 us ramp,
 least load of each mode).
