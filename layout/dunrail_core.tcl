@@ -121,7 +121,7 @@ append devices {
     M11    pfet_01v8_lvt  30    12    2  24  {X p11 s11}
     M11D   pfet_01v8_lvt  30    12    2  6   {p11 p11 s11}
     RA     res_high_po    0.5   22    1  10  {ar VSS}
-    RD10   res_high_po    0.5   22    1  1   {icg10r icg}
+    RD10   res_high_po    0.5   22    1  1   {icg10 icg}
 }
 
 # Start-up sense on p11 and its kick switches
@@ -136,8 +136,7 @@ append devices {
     MKBN   nfet_01v8      0.42  1     1  1   {kick11b kick11 VSS}
     MKS    nfet_01v8      1     0.5   1  1   {p11 kick11 kk}
     MKC    nfet_01v8      10    0.5   1  4   {kk icg VSS}
-    MKR    nfet_01v8      2     0.15  1  1   {icg10r kick11b icg10}
-    MKD    nfet_01v8      1     0.5   1  1   {icg10 kick11 VSS}
+    MXH    pfet_01v8_lvt  4     0.35  1  1   {X kick11b VIN}
 }
 
 # Compensation
@@ -164,13 +163,12 @@ proc row {well args} {
 # Capacitor row: Cc, the bias resistors as equal units, short bias NMOS. Every diffusion must stay within
 # 15 um of a tap, so only short devices share the row with Cc. The mode logic and the start-up sit next
 # to the spines to keep the tracks of FAST, FASTB and kick short, and the sense's inverter comes first.
-# MG3 takes an n-well of its own on vf. The kick switches of p11 sit beside RD10, so icg10r stays inside
-# the row.
+# MG3 takes an n-well of its own on vf. The kick switch of p11 sits beside RD10.
 row n {cap CC} MSE MKIN MF3 MF7 MF8 MF9 MF13 MF22 MF23 MF24 MG3 MK2 MF4 MF14 MF5 MS5 MS6 MS7 MD2 MNENB MNENI MNMB \
-      MNMI MKBN MKS MKC MKD MKR {chain RD10 RN RA} MR1 MR2 MG1
+      MNMI MKBN MKS MKC {chain RD10 RN RA} MR1 MR2 MG1
 
 # Bias PMOS row, next to the bias NMOS so that the logic's nets stay short, logic first
-row p MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MK1 MGU1 MGU2 MKIP MKBP MF6 MF16 MG4 MG5 MD1 MD3 MPENB MPENI MPMB MPMI MS1 MF1 \
+row p MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MK1 MGU1 MGU2 MKIP MKBP MXH MF6 MF16 MG4 MG5 MD1 MD3 MPENB MPENI MPMB MPMI MS1 MF1 \
       MF11 MS2 MS3 MS4 MR3 MR4 MG2
 
 # Sink rows: M10 with M10D and M12 in two mirrored rows on one source strap, MSN at the near end on the
