@@ -31,3 +31,28 @@ supply current read through the bench's source rang between 30 and 40 uA from on
 window keeps the default step limit of 20 ns.
 
 The figures after the fix are in the crossings record.
+
+## The same fix delayed the start at ff, 85 C
+
+With MG3's body on vf, the core start-up bench at ff_hot gave 25.4 us in low-power mode after the 100 ns
+ramp, against the 20 us row, and 30.7 us at the crossing ff_hot_rc_high (schematic, commit e047296; 17.4 us
+at ff_hot before the change). The 100 ns ramp couples FASTB to mid-rail through its capacitors. KICK, which
+arms MGU1, stays under 13 mV when the reference starts inside the ramp, so nothing held vf, and the
+stronger MG3 pulled it 0.22 to 0.29 V below VIN. The fast mirrors then ran until MG5's 40 nA had brought
+vf back, with the core's supply current near 1.5 times its final value for 20 to 30 us.
+
+MFH now holds FASTB at VIN whenever MODE is low, so MG3 stays off in low-power mode from the first
+nanoseconds of a ramp. The edge into fast mode keeps its slow ramp. Holding FAST low in low-power mode as
+well took the fast-to-low-power edge at 1 mA from 17.6 to 40.5 mV at ff_hot, so FAST keeps its slow fall.
+On the schematic (commit 1949737 with MFH, `signoff sim` of core_startup at ff_hot and of a copy of the
+crossings configuration):
+
+| Corner | Start-up |
+|---|---|
+| ff_hot | 2.35 us |
+| ff_hot_rc_high | 2.60 us |
+| fs_hot_high | 2.45 us |
+| sf_cold_low | 12.16 us |
+
+The modeswitch bench then gave 20.3 mV for mode_switch and 32.0 mV for mode_fall_1m, both at ff_hot, the
+worst corner.
