@@ -44,7 +44,7 @@ vf back, with the core's supply current near 1.5 times its final value for 20 to
 MFH now holds FASTB at VIN whenever MODE is low, so MG3 stays off in low-power mode from the first
 nanoseconds of a ramp. The edge into fast mode keeps its slow ramp. Holding FAST low in low-power mode as
 well took the fast-to-low-power edge at 1 mA from 17.6 to 40.5 mV at ff_hot, so FAST keeps its slow fall.
-On the schematic (commit 1949737 with MFH, `signoff sim` of core_startup at ff_hot and of a copy of the
+On the schematic (commit 40ff834, `signoff sim` of core_startup at ff_hot and of a copy of the
 crossings configuration):
 
 | Corner | Start-up |
