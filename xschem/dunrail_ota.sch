@@ -644,40 +644,3 @@ the reference starts} 7230 535 0 0 0.2 0.2 {}
 C {lab_pin.sym} 7220 470 0 1 {name=l226 lab=sense11}
 N 7000 500 7180 500 {lab=KICK}
 C {lab_pin.sym} 7220 530 0 1 {name=l227 lab=VSS}
-T {OVERSHOOT CLAMP} 8700 -760 0 0 0.3 0.3 {}
-T {After a supply dip the loop leaves X at its floor, and on the return VOUT follows VIN past 1.2 V while
-only the tail current lifts X. MCA copies the pair's FB side and MCB takes 1.25 times its REF side, so MCD
-carries current only once FB is about 8 mV above REF (weak inversion), and MCG then sources up to about five
-times ITAIL into X. The gain stays low enough that the clamp cannot hunt (a comparator here did).} 8700 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 8800 -400 0 0 {name=MCA W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=4 body=VIN}
-T {4 units of M4, so 2/3 of the FB side} 8830 -365 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8820 -430 0 1 {name=l228 lab=VIN}
-C {lab_pin.sym} 8780 -400 0 0 {name=l229 lab=d2}
-C {lab_pin.sym} 8820 -370 0 1 {name=l230 lab=clamp_excess}
-C {sky130_fd_pr/nfet3_01v8.sym} 8800 300 0 0 {name=MCB W=1 L=2 nf=1 model=nfet_01v8 spiceprefix=X mult=5 body=VSS}
-T {5 units of M7, so 5/6 of the REF side;
-the ratio to MCA sets the 8 mV dead zone} 8830 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 8820 270 0 1 {name=l231 lab=clamp_excess}
-C {lab_pin.sym} 8780 300 0 0 {name=l232 lab=n7}
-C {lab_pin.sym} 8820 330 0 1 {name=l233 lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 9100 300 0 0 {name=MCD W=1 L=2 nf=1 model=nfet_01v8 spiceprefix=X mult=1 body=VSS}
-T {takes only MCA's excess over MCB} 9130 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 9120 270 0 1 {name=l234 lab=clamp_excess}
-C {lab_pin.sym} 9080 300 0 0 {name=l235 lab=clamp_excess}
-C {lab_pin.sym} 9120 330 0 1 {name=l236 lab=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 9400 300 0 0 {name=MCE W=1 L=2 nf=1 model=nfet_01v8 spiceprefix=X mult=2 body=VSS}
-T {1:2 with MCD} 9430 335 0 0 0.2 0.2 {}
-C {lab_pin.sym} 9420 270 0 1 {name=l237 lab=clamp_gate}
-C {lab_pin.sym} 9380 300 0 0 {name=l238 lab=clamp_excess}
-C {lab_pin.sym} 9420 330 0 1 {name=l239 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 9400 -400 0 0 {name=MCF W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
-T {diode for MCG} 9430 -365 0 0 0.2 0.2 {}
-C {lab_pin.sym} 9420 -430 0 1 {name=l240 lab=VIN}
-C {lab_pin.sym} 9380 -400 0 0 {name=l241 lab=clamp_gate}
-C {lab_pin.sym} 9420 -370 0 1 {name=l242 lab=clamp_gate}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 9700 -400 0 0 {name=MCG W=2 L=2 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=6 body=VIN}
-T {1:6 with MCF; more made the
-fast-mode return ring} 9730 -365 0 0 0.2 0.2 {}
-C {lab_pin.sym} 9720 -430 0 1 {name=l243 lab=VIN}
-C {lab_pin.sym} 9680 -400 0 0 {name=l244 lab=clamp_gate}
-C {lab_pin.sym} 9720 -370 0 1 {name=l245 lab=X}
