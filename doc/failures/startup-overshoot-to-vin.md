@@ -73,11 +73,11 @@ A return of VIN from a dip to 1.1 V, back to vdd in 10 us with EN tied to VIN, s
 207 mV at every corner (table above). The bias keeps running through the dip, so this is not the p11 lag.
 
 We traced it in a copy of the bench's deck that holds the dip's regulator alone, with inner nets saved (tt,
-fast mode, 0.1 mA, schematic, commit 199ba3e). During the dip X sits at 0.158 V, 30 mV above A, so M9 is in
+fast mode, 0.1 mA, schematic, commit 199ba3e). During the dip X sits at 0.158 V, 27 mV above A, so M9 is in
 triode and X and A move as one node. That node carries the drains and overlap capacitance of M10 and M11
 and Cc, and only the pair's tail current lifts it, less the few percent by which M10 runs ahead of M11 as
 ICG follows VIN. The pair itself pulls X down until VOUT has passed 1.2 V. VOUT therefore follows VIN up to
-1.393 V, and X has risen by only 40 mV when VOUT crosses 1.2 V.
+1.393 V, and X has risen by only 23 mV when VOUT crosses 1.2 V.
 
 | Attempt | Return, tt | Other corners | Outcome |
 |---|---|---|---|
