@@ -109,3 +109,49 @@ Figures over the 15 us target are marked with an asterisk; the two at ff_hot_rc_
 - ff_hot_rc_high misses in low-power mode, 30.7 us after the 100 ns ramp and 23.2 us after the 100 us ramp,
   and fs_hot_high gives 18.9 us after the 100 ns ramp. Both are hot at 1.98 V, where the earlier run saw the
   supply current start above its final value and decay into the band over tens of microseconds. Not traced.
+
+## Trace of the hot start in low-power mode
+
+We ran the bench's deck at ff_hot and at ff_hot_rc_high with only the 100 ns ramp in low-power mode and the
+core started by hand, and saved the bias's inner nets (schematic, commit e047296, which holds the circuit
+of commit 199ba3e). The locked corner ff_hot misses as well: the bench itself gave 25.4 us there (table
+below).
+
+| Time after the ramp | Core's supply current, ff_hot | Running core, ff_hot | VIN less vf, ff_hot | Core's supply current, ff_hot_rc_high | Running core, ff_hot_rc_high |
+|---|---|---|---|---|---|
+| 1 us | 42.0 uA | 82.8 uA | 0.219 V | 26.5 uA | 70.0 uA |
+| 5 us | 114.7 uA | 78.6 uA | 0.287 V | 94.2 uA | 60.1 uA |
+| 15 us | 94.6 uA | 78.8 uA | 0.222 V | 81.1 uA | 60.3 uA |
+| 25 us | 82.1 uA | 78.8 uA | 0.133 V | 66.9 uA | 60.3 uA |
+| 35 us | 79.4 uA | 78.8 uA | 0.067 V | 62.0 uA | 60.3 uA |
+
+The supply current rises to about 1.5 times its final value and decays into the band over 20 to 30 us,
+as vf, the gate line of the fast mirrors (MO2, MO4 and MO5), creeps back to VIN. At power-up MG3 joins vf
+to vb before FASTB has risen, which takes vf 0.22 to 0.29 V below VIN, and hot, at the fast process, that
+leaves the fast mirrors well into weak inversion. MGU1 and MGU2 are meant to hold vf at VIN while the
+reference starts, but they are armed by KICK, and at ff, 85 C the reference starts within the 100 ns ramp,
+so KICK never rises above 13 mV. Only MG5's small current then brings vf back against CVF.
+
+With MGU1's gate tied to VSS in a copy of the netlist (diagnosis only), vf stays within 33 mV of VIN and
+the overshoot is gone, but the current then approaches its value from below and enters the band only
+about 20 us after the ramp (66.8 uA at 15 us, 76.5 uA at 25 us, against 78.7 uA), so a second, slower
+path remains, most likely the vb line and its MOS capacitors fed by microamps. The fix needs a power-up
+signal that lasts longer than KICK at the fast corner, and the slow rise traced as well; neither was done.
+fs_hot_high (18.9 us) is hot at 1.98 V too and is likely the same case, but was not traced.
+
+## Core start-up at the temperature ends
+
+`signoff sim CONFIG core_startup --corner CORNER --schematic --at temp=-40,85 -j 2`, with CONFIG a copy of
+signoff/dunrail.toml, on commit e047296. Each figure is the later of the two ramps in each mode, and
+the row is at most 20 us.
+
+| Corner | Temperature | Low-power, 100 ns ramp | Low-power, 100 us ramp | Fast, 100 ns ramp | Fast, 100 us ramp | Figure |
+|---|---|---|---|---|---|---|
+| tt | -40 C | 5.57 us | 0 | 3.69 us | 0 | 5.57 us |
+| tt | 85 C | 4.27 us | 0 | 3.33 us | 0 | 4.27 us |
+| ss_cold | -40 C | 8.75 us | 9.98 us | 7.35 us | 8.84 us | 9.98 us |
+| ss_cold | 85 C | 6.36 us | 0 | 4.81 us | 0 | 6.36 us |
+| ff_hot | -40 C | 3.89 us | 0 | 2.36 us | 0 | 3.89 us |
+| ff_hot | 85 C | 25.41 us * | 7.88 us | 2.32 us | 0 | 25.41 us * |
+
+The miss at ff_hot, 85 C is the case traced above.
