@@ -117,13 +117,13 @@ core started by hand, and saved the bias's inner nets (schematic, commit e047296
 of commit 199ba3e). The locked corner ff_hot misses as well: the bench itself gave 25.4 us there (table
 below).
 
-| Time after the ramp | Core's supply current, ff_hot | Running core, ff_hot | VIN less vf, ff_hot | Core's supply current, ff_hot_rc_high | Running core, ff_hot_rc_high |
+| Time (ramp ends at 1.1 us) | Core's supply current, ff_hot | Running core, ff_hot | VIN less vf, ff_hot | Core's supply current, ff_hot_rc_high | Running core, ff_hot_rc_high |
 |---|---|---|---|---|---|
-| 1 us | 42.0 uA | 82.8 uA | 0.219 V | 26.5 uA | 70.0 uA |
-| 5 us | 114.7 uA | 78.6 uA | 0.287 V | 94.2 uA | 60.1 uA |
-| 15 us | 94.6 uA | 78.8 uA | 0.222 V | 81.1 uA | 60.3 uA |
-| 25 us | 82.1 uA | 78.8 uA | 0.133 V | 66.9 uA | 60.3 uA |
-| 35 us | 79.4 uA | 78.8 uA | 0.067 V | 62.0 uA | 60.3 uA |
+| 2 us | 42.0 uA | 82.8 uA | 0.219 V | 26.5 uA | 70.0 uA |
+| 6 us | 114.7 uA | 78.6 uA | 0.287 V | 94.2 uA | 60.1 uA |
+| 16 us | 94.6 uA | 78.8 uA | 0.222 V | 81.1 uA | 60.3 uA |
+| 26 us | 82.1 uA | 78.8 uA | 0.133 V | 66.9 uA | 60.3 uA |
+| 36 us | 79.4 uA | 78.8 uA | 0.067 V | 62.0 uA | 60.3 uA |
 
 The supply current rises to about 1.5 times its final value and decays into the band over 20 to 30 us,
 as vf, the gate line of the fast mirrors (MO2, MO4 and MO5), creeps back to VIN. At power-up MG3 joins vf
@@ -134,7 +134,7 @@ so KICK never rises above 13 mV. Only MG5's small current then brings vf back ag
 
 With MGU1's gate tied to VSS in a copy of the netlist (diagnosis only), vf stays within 33 mV of VIN and
 the overshoot is gone, but the current then approaches its value from below and enters the band only
-about 20 us after the ramp (66.8 uA at 15 us, 76.5 uA at 25 us, against 78.7 uA), so a second, slower
+about 20 us into the run (66.8 uA at 16 us, 76.5 uA at 26 us, against 78.7 uA), so a second, slower
 path remains, most likely the vb line and its MOS capacitors fed by microamps. The fix needs a power-up
 signal that lasts longer than KICK at the fast corner, and the slow rise traced as well; neither was done.
 fs_hot_high (18.9 us) is hot at 1.98 V too and is likely the same case, but was not traced.
