@@ -122,7 +122,8 @@ extracted core loses a few degrees more, so 47.1 deg on the schematic leaves no 
 
 Variants tried in copies of the deck at tt (schematic, diagnosis only) showed no setting that clears both
 modes. A dead zone of 1.5 (about 15 mV at FB) with 64 times ITAIL of output gave 46.6 mV in low-power mode,
-but in fast mode the clamp and MP rang, with VOUT swinging between 0.92 and 1.26 V after the return. One
+but in fast mode the clamp and MP rang, with VOUT swinging between 0.92 and 1.26 V after the return. The
+same dead zone with 11 or 21 times ITAIL gave 56 to 60 mV in low-power mode and 80 to 84 mV in fast mode. One
 unit of sense on each side, which halves the gate load, gave 59 to 74 mV in low-power mode and 61 to 109
 mV in fast mode, again with ringing at the higher gains. The output current the clamp needs grows as ITAIL
 falls, while the gain at which it rings falls as ITAIL rises, so a clamp fed from ITAIL cannot serve both
