@@ -83,7 +83,7 @@ ICG follows VIN. The pair itself pulls X down until VOUT has passed 1.2 V. VOUT 
 |---|---|---|---|
 | 1. A comparator on FB with a 23 mV offset switching a copy of M11 onto X | 34 mV (low-power, 10 uA, dip to 1.2 V) | not run | hunted and pulled VOUT to 1.119 V; not kept |
 | 2. A proportional clamp on X from the first stage's own mirrors (below) | 57.4, 44.4, 40.6, 27.2 mV | ss_cold 46.9, 29.4, 45.1 mV; ff_hot 64.1, 52.3, 52.1, 25.3 mV | cost 5.2 deg at ff_hot, low-power, 10 uA; taken back |
-| 3. The p11 sense armed through the dip (diagnosis only, an ideal pulse) | 31.3, 8.6 mV | not run | VOUT falls to 0 V in the dip; not built |
+| 3. The p11 sense armed through the dip (diagnosis only, an ideal pulse) | 31.3 mV (low-power, 10 uA), 8.6 mV (fast, 0.1 mA) | not run | VOUT falls to 0 V in the dip; not built |
 
 The figures of attempt 2 are in the order low-power at 10 uA and 1 mA, fast at 0.1 and 10 mA.
 
