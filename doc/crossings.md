@@ -135,8 +135,11 @@ so KICK never rises above 13 mV. Only MG5's small current then brings vf back ag
 With MGU1's gate tied to VSS in a copy of the netlist (diagnosis only), vf stays within 33 mV of VIN and
 the overshoot is gone, but the current then approaches its value from below and enters the band only
 about 20 us into the run (66.8 uA at 16 us, 76.5 uA at 26 us, against 78.7 uA), so a second, slower
-path remains, most likely the vb line and its MOS capacitors fed by microamps. The fix needs a power-up
-signal that lasts longer than KICK at the fast corner, and the slow rise traced as well; neither was done.
+path remains. In that run ng settles within 2 us of the ramp, but vb, the gate line of the low-power
+mirrors, starts 0.11 V above its final value (1.596 against 1.484 V at 2 us), because CVB couples it to VIN
+during the ramp, and creeps down over about 30 us as MG1's few microamps discharge CVB. The fix needs a
+power-up signal that lasts longer than KICK at the fast corner, to hold vf at VIN and to pull vb down;
+it was not made.
 fs_hot_high (18.9 us) is hot at 1.98 V too and is likely the same case, but was not traced.
 
 ## Core start-up at the temperature ends
