@@ -157,4 +157,8 @@ the row is at most 20 us.
 | ff_hot | -40 C | 3.89 us | 0 | 2.36 us | 0 | 3.89 us |
 | ff_hot | 85 C | 25.41 us * | 7.88 us | 2.32 us | 0 | 25.41 us * |
 
-The miss at ff_hot, 85 C is the case traced above.
+The miss at ff_hot, 85 C is the case traced above. It is the locked corner's own temperature, so the
+locked start-up row misses at ff_hot on the schematic. The same bench at ff_hot on the circuit of commit
+20c2042, before the fast line's change (MG3's body on vf, MGU1 and MGU2, KICK), gave 17.4 us in low-power
+mode after the 100 ns ramp, so that change lengthened the hot start from 17.4 to 25.4 us. Which of its
+parts does so was not isolated.
