@@ -160,5 +160,7 @@ the row is at most 20 us.
 The miss at ff_hot, 85 C is the case traced above. It is the locked corner's own temperature, so the
 locked start-up row misses at ff_hot on the schematic. The same bench at ff_hot on the circuit of commit
 20c2042, before the fast line's change (MG3's body on vf, MGU1 and MGU2, KICK), gave 17.4 us in low-power
-mode after the 100 ns ramp, so that change lengthened the hot start from 17.4 to 25.4 us. Which of its
-parts does so was not isolated.
+mode after the 100 ns ramp, so that change lengthened the hot start from 17.4 to 25.4 us. With only
+MG3's body put back on VIN (diagnosis only, not kept) the bench gave 19.6 us at ff_hot, but at sf_cold_low
+the fast mode then started in 84.3 us again (79.1 us after the 100 ns ramp), the case that the body on vf
+mended. The hot start therefore needs its own fix, such as the longer power-up signal above.
