@@ -85,6 +85,7 @@ append devices {
     MF17   pfet_01v8_lvt  1     1     1  1   {fu11 eni VIN}
     MF20   pfet_01v8_lvt  1     1     1  1   {fu11 kickb VIN}
     MF21   pfet_01v8_lvt  1     1     1  1   {FASTB modei fu11}
+    MFH    pfet_01v8_lvt  1     1     1  1   {FASTB modei VIN}
     MF22   nfet_01v8      1     0.5   1  1   {fd11 ENB VSS}
     MF23   nfet_01v8      1     0.5   1  1   {fd11 kick VSS}
     MF24   nfet_01v8      1     0.5   1  1   {FASTB modei fd11}
@@ -168,7 +169,7 @@ row n {cap CC} MSE MKIN MF3 MF7 MF8 MF9 MF13 MF22 MF23 MF24 MG3 MK2 MF4 MF14 MF5
       MNMI MKBN MKS MKC {chain RD10 RN RA} MR1 MR2 MG1
 
 # Bias PMOS row, next to the bias NMOS so that the logic's nets stay short, logic first
-row p MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MK1 MGU1 MGU2 MKIP MKBP MXH MF6 MF16 MG4 MG5 MD1 MD3 MPENB MPENI MPMB MPMI MS1 MF1 \
+row p MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MFH MK1 MGU1 MGU2 MKIP MKBP MXH MF6 MF16 MG4 MG5 MD1 MD3 MPENB MPENI MPMB MPMI MS1 MF1 \
       MF11 MS2 MS3 MS4 MR3 MR4 MG2
 
 # Sink rows: M10 with M10D and M12 in two mirrored rows on one source strap, MSN at the near end on the
