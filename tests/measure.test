@@ -567,6 +567,50 @@ test modeswitch-3 {no figure when VOUT sits low before the edge, or 4 % off in e
     list [modeswitch_case 0.6] [modeswitch_case 1.152] [modeswitch_case 1.248]
 } -result {fails fails fails}
 
+# LINE STEP
+# VIN falls at 100 us and rises at 140 us. VOUT dips 60 mV after the fall and rises 18 mV after the rise,
+# or the other way round, so the worst is 5 % of 1.2 V in either order.
+
+proc linestep_case {before fall rise} {
+    set stand_in "vvout vout 0 [pwl [list 0 0 20u $before 100u $before 100.5u [expr {$before + $fall}] 110u $before 140u $before 140.5u [expr {$before + $rise}] 150u $before 180u $before]]"
+    deck_case linestep $stand_in {fall_pct rise_pct line_dev_pct}
+}
+
+test linestep-1 {worst excursion after either step, in either order} -body {
+    list [linestep_case 1.2 -0.06 0.018] [linestep_case 1.2 0.018 -0.06]
+} -result {{fall_pct 5.00 rise_pct 1.50 line_dev_pct 5.00} {fall_pct 1.50 rise_pct 5.00 line_dev_pct 5.00}}
+
+test linestep-2 {no figure when VOUT does not regulate before the step, high or low} -body {
+    list [linestep_case 1.5 -0.06 0.018] [linestep_case 1.0 -0.06 0.018]
+} -result {fails fails}
+
+# START-UP PEAK
+# The run ends at 150 us. The 100 ns ramp peaks 10 mV over 1.2 V, the 10 us ramp (the dip's regulator
+# before 60 us) 15 mV, the long ramp 5 mV, EN 20 mV after 30 us, and the dip's return 100 mV after 80 us.
+# A higher VOUT before EN or during the dip must not count as a start.
+
+proc peak_case {dip_low {end 1.2} {level 1.2}} {
+    set stand_in ".param ramp=100u back=10u
+.csparam stop={max(1e-6 + ramp, 80e-6 + back) + 60e-6}
+vshort vout_short 0 [pwl [list 0 0 2u 0 5u [expr {$level + 0.01}] 10u $level 130u $level 150u $end]]
+vlong vout_long 0 [pwl [list 0 0 60u 1.1 100u [expr {$level + 0.005}] 110u $level 130u $level 150u $end]]
+venable vout_enable 0 [pwl [list 0 0 20u 1.3 29u 1.3 30u 0 35u [expr {$level + 0.02}] 40u $level 130u $level 150u $end]]
+vdip vout_dip 0 [pwl [list 0 0 10u [expr {$level + 0.015}] 20u $level 60u $level 62u $dip_low 80u $dip_low 85u 1.3 95u 1.2 130u 1.2 150u $end]]"
+    deck_case startup_peak $stand_in {short_mv mid_mv long_mv enable_mv dip_mv start_mv return_mv}
+}
+
+test startup_peak-1 {the worst start and the dip's return apart} -body {
+    peak_case 1.0
+} -result {short_mv 10.00 mid_mv 15.00 long_mv 5.00 enable_mv 20.00 dip_mv 100.00 start_mv 20.00 return_mv 100.00}
+
+test startup_peak-2 {starts that never pass 1.2 V count zero, not a negative figure} -body {
+    peak_case 1.0 1.17 1.17
+} -result {short_mv -20.00 mid_mv -15.00 long_mv -25.00 enable_mv -10.00 dip_mv 100.00 start_mv 0.00 return_mv 100.00}
+
+test startup_peak-3 {no figure when the dip leaves VOUT in the 3 % band, or when a case ends off regulation} -body {
+    list [lindex [peak_case 1.17] 0] [lindex [peak_case 1.0 1.1] 0]
+} -result {fails fails}
+
 # CORE START-UP DECK
 # The core start-up bench keeps its figure lines, which read the records that its deck writes.
 

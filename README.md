@@ -34,8 +34,13 @@ The first stage and bias differ from the plan in these ways, each with a note in
   near 0.3 V in low-power mode and about 60 mV lower in fast mode.
 - M10 takes ICG through one resistor unit (RD10), so a change of ICG reaches A as late as it reaches X
   through M12, the p11 line and M11. Supply ripple on ICG then no longer integrates on Cc.
-- At every start a sense on the p11 line, armed by the bias's KICK, pulls p11 down and keeps M10 off until
-  M11 runs, because p11 slews for microseconds while M10 would follow ICG within one.
+- At every start a sense on the p11 line, armed by the bias's KICK, pulls p11 down and holds X at VIN
+  (MXH) until M11 sources 90 % of its current, because p11 slews for microseconds while M10 follows ICG
+  within one. Nothing is placed in M10's gate path, which at ss and -40 C left M10's gate floating.
+- The divider has a 2 pF MIM capacitor across its top unit, so FB keeps its tap through the loop's
+  crossover and the pole at FB no longer costs margin at light load.
+- In low-power mode MFH holds FASTB at VIN at all times, so a fast VIN ramp, which couples FASTB to
+  mid-rail, cannot join the fast mirrors' gate line vf to vb. The gate line's switch MG3 has its body on vf.
 - The accuracy comes from the stage's gain and matching, with a plain three-quarter divider: the M11 family
   runs in strong inversion at L 12, and the common-gate current is 30 uA in low-power mode and 130 uA in
   fast mode.
