@@ -60,12 +60,15 @@ xcore_running_hi vin_running_hi 0 ref_running_hi fb_running_hi x_running_hi vout
 xfixture_running_hi core_running_hi pass_running_hi core_running_hi vin_running_hi ref_running_hi
 + fb_running_hi x_running_hi vout_running_hi en_running_hi mode_running_hi ibleed_running_hi core_fixture
 .ic v(xcore_running.xbias.ng)=0.55 v(xcore_running_hi.xbias.ng)=0.55
+.option method=gear
 
 * A ramped core must settle within 10% of the running core of its mode, the band of the start-up row. The
-* run lasts 200 us past the slow ramp, so that a late start still gives a figure.
+* run lasts 200 us past the slow ramp, so that a late start still gives a figure. Gear integration lets the
+* steps grow to 200 ns: with the trapezoidal rule the supply current rang from step to step at that size,
+* and at 20 ns the run took over 14 minutes of CPU with the core extracted.
 .control
 save i(vcore_fast) i(vcore_slow) i(vcore_running) i(vcore_fast_hi) i(vcore_slow_hi) i(vcore_running_hi)
-tran 20n 300u
+tran 20n 300u 0 200n
 set wr_singlescale
 set wr_vecnames
 wrdata core_fast.txt i(vcore_fast)
