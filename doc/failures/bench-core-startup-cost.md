@@ -10,4 +10,4 @@ A step limit of 100 ns with the trapezoidal rule had given a false 99.9 us at ss
 current read through the bench's source rang from one step to the next. The deck now integrates with Gear's
 method and a step limit of 200 ns, which does not ring. With the core extracted the bench then gave 3.33 us
 at ff_hot and 7.74 us at ss_cold in about three minutes of CPU each, on a machine shared with the stopped
-run (`signoff sim signoff/dunrail.toml core_startup --corner ss_cold,ff_hot`, commit of the fix).
+run (`signoff sim signoff/dunrail.toml core_startup --corner ss_cold,ff_hot`, the tree of commit f6efdd5).
