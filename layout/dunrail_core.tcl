@@ -137,7 +137,7 @@ append devices {
     MKBN   nfet_01v8      0.42  1     1  1   {kick11b kick11 VSS}
     MKS    nfet_01v8      1     0.5   1  1   {p11 kick11 kk}
     MKC    nfet_01v8      10    0.5   1  4   {kk icg VSS}
-    MXH    pfet_01v8_lvt  4     0.35  1  1   {X kick11b VIN}
+    MXH    pfet_01v8      10    0.5   1  2   {X kick11b VIN}
 }
 
 # Compensation

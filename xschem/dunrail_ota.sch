@@ -626,9 +626,10 @@ C {lab_pin.sym} 7980 300 0 0 {name=l217 lab=kick11}
 N 8020 -370 8020 270 {lab=kick11b}
 C {lab_wire.sym} 8020 -100 0 0 {name=l218 lab=kick11b}
 C {lab_pin.sym} 8020 330 0 1 {name=l219 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 8300 -400 0 0 {name=MXH W=4 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X mult=1 body=VIN}
-T {holds X at VIN against M10's
-current at fast-mode bias} 8330 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 8300 -400 0 0 {name=MXH W=20 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X mult=1 body=VIN}
+T {holds X at VIN against M10's current at
+fast-mode bias; not lvt, whose leakage
+into X cost 14 mV at ff, 85 C} 8330 -365 0 0 0.2 0.2 {}
 C {lab_pin.sym} 8320 -430 0 1 {name=l220 lab=VIN}
 C {lab_pin.sym} 8280 -400 0 0 {name=l221 lab=kick11b}
 C {lab_pin.sym} 8320 -370 0 1 {name=l222 lab=X}

@@ -28,3 +28,16 @@ through M9 in fast mode. When kick11 falls, MXH turns fully off, with its gate a
 gave 38.1, 33.2 and 47.2 dB at 100 kHz and 21.3, 16.5 and 24.8 dB at 1 MHz (tt, ss_cold, ff_hot,
 schematic, commit 1949737), and the start-up peak bench kept every start within 19 mV (100 us ramp,
 least load of each mode).
+
+## MXH leaked into X when hot
+
+MXH was first a pfet_01v8_lvt of W 4 L 0.35. Its off-state leakage into X at ff, 85 C lowered VOUT by 14 mV
+in low-power mode at no load and steepened the load regulation, so that low-power mode at 1 mA gave 1.172 V
+at ff_hot, 85 C and VIN 1.5 V, and the locked mismatch row missed there: 3.48 % on the worst of 30 seeds,
+4.11 % as mean plus three sigma (whole sign-off of commit d237f1a, `CI=true bash .ci/run`, core
+extracted). Without MXH the same deck gave 1.209 and 1.193 V (schematic, copy of the regulation deck,
+diagnosis only). MXH is now a pfet_01v8 of W 20 L 0.5, with the same regulation figures as no MXH at all,
+and it still holds X during the kick: the start-up peak bench gave 15 to 19 mV at the three corners
+(schematic, 100 us ramp, least load). With the core redrawn, the regulation bench with 30 seeds at VIN 1.5 V
+gave 2.37 % at worst and 2.53 % as mean plus three sigma, both at ss_cold in low-power mode (`signoff sim
+signoff/dunrail.toml regulation --corner ff_hot,ss_cold,tt --at vdd=1.5 --samples 30`, core extracted).
