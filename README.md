@@ -203,8 +203,8 @@ The results tables of this README and of the datasheet are written from whole si
 `build/signoff/NAME/spec` folder a pair, and `-schematic` before a pair that ran with `--schematic`.
 
 `make plots` runs the plot decks of `benches/plots.toml` and a few sign-off benches at tt, and the model
-bench at every corner for the model's own sweep (about seven minutes on two cores, and two more for the model
-bench), then draws the curves in `doc/plots/` with gnuplot (Debian package gnuplot-nox). It
+bench at every corner for the model's own sweep (about ten and a half minutes on two cores, the model bench
+included), then draws the curves in `doc/plots/` with gnuplot (Debian package gnuplot-nox). It
 stops with an error when gnuplot or the data of a run is missing. CI never draws the curves, so gnuplot is
 not needed there. The pictures are committed, and the runs stay under `build/signoff/plots_*`.
 

@@ -52,8 +52,8 @@ MODE scales the bias currents of the first stage by about four (as sized, the ta
 common-gate branch from 30 to 130 uA), and turns on a sink of about 120 uA on VOUT that keeps the pass
 device's least current up in fast mode. A change of MODE while the regulator runs goes through slow, shaped
 edges, so the loop stays settled through it. At 1 mA the supply current has moved 10 % of the way to its
-fast-mode value 98 us after MODE rises and 90 % after 136 us. After MODE falls it is 90 % of the way down
-after 191 us (mode_change plot deck at tt, extracted, commit 221d525).
+fast-mode value 84 us after MODE rises and 90 % after 120 us. After MODE falls it is 90 % of the way down
+after 88 us (mode_change plot deck at tt, extracted, commit 7d82ba6).
 
 | Fast-mode ready time | After | Condition |
 |---|---|---|
@@ -64,8 +64,13 @@ While EN is low, and while the bias reference starts, the bias takes the level o
 enable with MODE high starts in fast mode. Loads of fast mode must wait for the ready time.
 
 With EN low the bias is off, X is pulled to VIN and the output falls to 0 V through the divider. When EN
-rises, the pull-up on the pass gate is released slowly. VOUT nevertheless overshoots to VIN at start-up in
-the present design, as the start-up curve shows.
+rises, the pull-up on the pass gate is released slowly. While the bias settles, X is held at VIN by the
+first stage itself. At power-up and at every enable the bias's KICK arms a sense on the common-gate source
+M11, and until M11 carries 90 % of its final current the sense keeps MXH on, which holds X at VIN, and
+speeds the slew of M11's gate line. M10, the common-gate sink at A, follows its bias within a microsecond,
+while M11's gate line takes several, so without the hold M10's current would pull X down through M9 and
+drive VOUT to VIN. Once the sense releases, MXH turns fully off and the loop takes X from VIN down to its
+operating point, so VOUT rises to 1.2 V from below.
 
 EN and MODE are decoded by transistors inside the bias, which is drawn with the core. There is no clocked
 logic, so no digital flow is run.
@@ -126,8 +131,8 @@ In dunrail, "extracted" means that dunrail_core ran from its extracted layout an
 
 ## Curves
 
-Every curve but the model's comes from the runs that `make plots` made on commit 221d525, single runs at tt (1.8 V, 27 C),
-extracted. The plot decks in `benches/plots/` run through `signoff sim benches/plots.toml`, which lists the
+Every curve but the model's comes from the runs that `make plots PLOTS_JOBS=2` made on commit 7d82ba6,
+single runs at tt (1.8 V, 27 C), extracted. The plot decks in `benches/plots/` run through `signoff sim benches/plots.toml`, which lists the
 cells as the sign-off does, and each runs once with fast=0 (low-power mode) and once with fast=1 (fast
 mode). The loop-gain and system curves come from the sign-off's own decks. The model draws the undershoot
 against the load edge at all three corners. Curves of the transistors at the other corners, and finer
@@ -137,10 +142,9 @@ sweeps of load and temperature, were not run.
 
 ![Load steps in both modes](plots/load_step.png)
 
-From the load_step plot deck at tt, extracted, commit 221d525. The 1 to 9 mA step in fast mode undershoots
-by 71.5 mV, as does the sign-off's loadstep bench at tt (`signoff sim signoff/dunrail.toml loadstep --corner
-tt`, extracted, commit 6c41fe2). In low-power mode a 0.1 to 1 mA step with the same edges undershoots by
-96.6 mV. No row covers that step.
+From the load_step plot deck at tt, extracted, commit 7d82ba6. The 1 to 9 mA step in fast mode undershoots
+by 64.9 mV and overshoots by 78.2 mV when the load falls back. In low-power mode a 0.1 to 1 mA step with the
+same edges undershoots by 94.8 mV and overshoots by 83.3 mV. No row covers the low-power step.
 
 ### Undershoot against the load edge
 
@@ -148,18 +152,21 @@ tt`, extracted, commit 6c41fe2). In low-power mode a 0.1 to 1 mA step with the s
 
 Drawn by the model, because the sweep is seven edge times at three corners. The model takes the
 parameters that the model bench measured at each corner from block simulations with the core extracted
-(`signoff sim benches/plots.toml model --corner tt,ss_cold,ff_hot`, commit 9f49ddf), and `make plots` then
-runs it on the 1 to 9 mA step with edges from 10 ns to 1 us. The circles are the same bench's
-transistor steps with 100 ns edges. With 10 ns edges the model undershoots by 174 mV at tt, 164 mV at
-ss_cold and 199 mV at ff_hot. The specification gives the step with 100 ns edges only.
+(`signoff sim benches/plots.toml model --corner tt,ss_cold,ff_hot -j 2`, commit 7d82ba6), and `make plots`
+then runs it on the 1 to 9 mA step with edges from 10 ns to 1 us. The circles are the same bench's
+transistor steps with 100 ns edges (72.7 mV at ff_hot, 69.0 mV at ss_cold). With 10 ns edges the model
+undershoots by 175 mV at tt, 165 mV at ss_cold and 201 mV at ff_hot. The specification gives the step with
+100 ns edges only.
 
 ### Line step
 
 ![VIN step in both modes](plots/line_step.png)
 
-VIN steps between 1.5 and 1.98 V in 1 us (line_step plot deck at tt, extracted, commit 221d525). In fast
-mode at 10 mA VOUT rises by 20.2 mV on the rising edge and falls by 31.2 mV on the falling edge. In
-low-power mode at 1 mA it rises by 55.6 mV and falls by 128.2 mV, to 1.070 V. No row covers a line step.
+VIN steps from 1.5 to 1.98 V in 1 us and back 20 us later (line_step plot deck at tt, extracted, commit
+7d82ba6). Measured from the level before each edge, in fast mode at 10 mA VOUT falls by 29.6 mV after the
+rising edge and by 8.7 mV after the falling edge. In low-power mode at 1 mA it rises by 43.1 mV after the
+rising edge and falls by 112.2 mV, to 1.085 V, after the falling edge. The line-step rows, which run their
+own bench at every corner, are given under Supply steps.
 
 ### Loop gain
 
@@ -168,51 +175,53 @@ low-power mode at 1 mA it rises by 55.6 mV and falls by 128.2 mV, to 1.070 V. No
 ![Loop gain in fast mode](plots/loop_gain_fast.png)
 
 Loop gain at FB from the double-injection probe of the stability bench, at the loads of the phase-margin
-rows (`signoff sim signoff/dunrail.toml stability --corner tt`, extracted, commit 221d525). The margin at FB
-is 49.6, 67.6 and 79.3 deg at 10 uA, 0.1 mA and 1 mA in low-power mode, and 51.5, 67.0 and 72.4 deg at
-0.1, 1 and 10 mA in fast mode. The unity-gain frequency is 0.73 to 1.01 MHz in low-power mode and 3.3 to
-3.7 MHz in fast mode. The probe at X, which the rows also take, is not drawn.
+rows (`signoff sim signoff/dunrail.toml stability --corner tt -j 2`, extracted, commit 7d82ba6). The margin
+at FB is 51.6, 70.0 and 82.0 deg at 10 uA, 0.1 mA and 1 mA in low-power mode, and 57.5, 74.0 and 79.8 deg
+at 0.1, 1 and 10 mA in fast mode. The unity-gain frequency is 0.73 to 1.02 MHz in low-power mode and 3.4 to
+4.0 MHz in fast mode. The probe at X, which the rows also take, is not drawn. It gives the lower margin at
+1 mA in low-power mode (64.0 deg) and at 10 mA in fast mode (54.2 deg). The same run also probes fast mode
+with no load, which is not drawn: 49.9 deg at FB and 48.4 deg at X.
 
 ### Supply rejection
 
 ![Supply rejection in both modes](plots/supply_rejection.png)
 
-From the supply_rejection plot deck at tt, extracted, commit 221d525. In fast mode at 10 mA the rejection
-is 41.9 dB at 100 kHz and 13.6 dB at 1 MHz. In low-power mode at 1 mA it is 17.8 dB at 100 kHz and
-17.2 dB at 1 MHz, with a least value of 9.6 dB between 100 kHz and 10 MHz. The rejection rows hold fast
-mode only.
+From the supply_rejection plot deck at tt, extracted, commit 7d82ba6. In fast mode at 10 mA the rejection
+is 33.6 dB at 100 kHz and 17.8 dB at 1 MHz, with a least value of 12.6 dB between 100 kHz and 10 MHz. In
+low-power mode at 1 mA it is 18.5 dB at 100 kHz and 23.3 dB at 1 MHz, with a least value of 10.7 dB near
+300 kHz. The peak near 800 kHz in low-power mode is narrow and should not be counted on. The rejection rows
+hold fast mode only.
 
 ### Load and line regulation
 
 ![Load regulation in both modes](plots/load_regulation.png)
 
 The load ramps from none to the full load of the mode over 200 us (load_sweep plot deck at tt, extracted,
-commit 221d525). VOUT falls by 8.2 mV from no load to 10 mA in fast mode and by 9.4 mV from no load to
+commit 7d82ba6). VOUT falls by 8.2 mV from no load to 10 mA in fast mode and by 9.4 mV from no load to
 1 mA in low-power mode.
 
 ![Line regulation in both modes](plots/line_regulation.png)
 
 VIN ramps from 1.5 to 1.98 V over 200 us at the full load of each mode (line_sweep plot deck at tt,
-extracted, commit 221d525). VOUT rises by 3.3 mV in fast mode and by 4.3 mV in low-power mode.
+extracted, commit 7d82ba6). VOUT rises by 3.3 mV in fast mode and by 4.3 mV in low-power mode.
 
 ### Mode change
 
 ![MODE rising and falling at 1 mA](plots/mode_change.png)
 
-MODE rises or falls at 1 mA (mode_change plot deck at tt, extracted, commit 221d525). From its level before
-the edge, VOUT moves by at most 9.5 mV down and 12.9 mV up when MODE rises, and 6.5 mV down and 17.2 mV up
-when it falls. The supply current less the load goes from 76.0 to 379.2 uA and back. It is averaged over
+MODE rises or falls at 1 mA (mode_change plot deck at tt, extracted, commit 7d82ba6). From its level before
+the edge, VOUT moves by at most 8.2 mV down and 18.1 mV up when MODE rises, and 12.7 mV down and 5.5 mV up
+when it falls. The supply current less the load goes from 76.1 to 379.6 uA and back. It is averaged over
 two time steps, because the transient integration rings by about 3 uA from one step to the next.
 
 ### Start-up
 
 ![Start-up from a VIN ramp and from EN](plots/startup.png)
 
-Two regulators loaded by 120 kOhm (startup plot deck at tt, extracted, commit 221d525). VOUT first reaches
-1.164 V (3 % below 1.2 V) 12.1 us after VIN starts its 10 us ramp in low-power mode and 11.2 us in fast
-mode, and 3.9 us and 3.0 us after EN rises. It then overshoots to VIN before it settles. VOUT stays
-above 1.236 V for 8.1 us in low-power mode and 2.3 us in fast mode after the VIN ramp, and for 7.7 us and
-1.6 us after EN.
+Two regulators loaded by 120 kOhm (startup plot deck at tt, extracted, commit 7d82ba6). VOUT first reaches
+1.164 V (3 % below 1.2 V) 17.7 us after VIN starts its 10 us ramp in low-power mode and 13.4 us in fast
+mode, and 9.3 us and 5.4 us after EN rises. It rises from below and peaks at 1.220 V in low-power mode and
+1.216 V in fast mode after the VIN ramp, and at 1.221 V and 1.208 V after EN, before it settles at 1.204 V.
 
 ### Quiescent current
 
@@ -220,39 +229,34 @@ above 1.236 V for 8.1 us in low-power mode and 2.3 us in fast mode after the VIN
 
 The quiescent_temperature plot deck, which reads the supply current with no load in each mode as the
 sign-off's quiescent bench does, at -40, -10, 27, 55 and 85 C (`signoff sim benches/plots.toml
-quiescent_temperature --corner tt --at temp=-40,-10,27,55,85`, extracted, commit 221d525). With no load,
-divider included, the regulator draws 66.9 uA at -40 C and 83.5 uA at 85 C in low-power mode, and 317.8 uA
-and 429.8 uA in fast mode. The specification's quiescent rows hold only at 27 C, where the run gives
-76.0 and 379.1 uA.
+quiescent_temperature --corner tt --at temp=-40,-10,27,55,85 -j 2`, extracted, commit 7d82ba6). With no load,
+divider included, the regulator draws 67.0 uA at -40 C and 83.7 uA at 85 C in low-power mode, and 318.1 uA
+and 430.3 uA in fast mode. The specification's quiescent rows hold only at 27 C, where the run gives
+76.1 and 379.5 uA.
 
 ### System sequence
 
 ![VOUT through the system sequence](plots/system.png)
 
 Enable, low-power mode at 10 uA and 1 mA, fast mode at 1 mA, 10 mA and 0.1 mA, and back to low-power mode
-(`signoff sim signoff/dunrail.toml system --corner tt`, extracted, commit 221d525). The load edges of
-100 ns run off the scale. The settled levels and both mode edges show.
+(`signoff sim signoff/dunrail.toml system --corner tt -j 2`, extracted, commit 7d82ba6). The load edges of
+100 ns run off the scale. The settled levels and both mode edges show. VOUT settles within 0.37 % of 1.2 V
+at every load, and reaches regulation 9.7 us after EN.
 
 ### Layout
 
 ![Layout of the core](plots/layout.png)
 
 The drawn core (bias, first stage and Cc), 367 by 415 um in the GDS that `make layout` wrote on commit
-0432245, drawn by `make layout-plot`.
+7d82ba6, drawn by `make layout-plot`.
 
 ## Behaviour outside the rows
 
-- VOUT overshoots to VIN at start-up, for about 8 us in low-power mode at tt after a VIN ramp or EN, as the
-  start-up curve shows. The system bench at tt shows it too (VOUT above 1.236 V for 7.7 us from 3.9 us
-  after EN, peak 1.80 V, `signoff sim signoff/dunrail.toml system --corner tt`, extracted, commit 221d525),
-  although its start-up row is met. The startup plot deck with every cell from the schematic, in
-  low-power mode with 10 uA current sinks as loads (commit afeb473), also reached 1.80 V. No row limits the
-  overshoot, and it has not been traced.
-- A VIN step from 1.98 to 1.5 V in 1 us pulls VOUT down by 128 mV in low-power mode at 1 mA (line_step
-  plot deck at tt, extracted, commit 221d525).
-- Hot, the quiescent current is above what the specification allows at 27 C: 83.5 uA in low-power mode
-  and 429.8 uA in fast mode at 85 C, against 80 and 400 uA (quiescent_temperature at tt, extracted, commit
-  221d525).
+- A VIN step from 1.98 to 1.5 V in 1 us pulls VOUT down by 112 mV in low-power mode at 1 mA (line_step
+  plot deck at tt, extracted, commit 7d82ba6). The line-step rows are missed, see Supply steps.
+- Hot, the quiescent current is above what the specification allows at 27 C: 83.7 uA in low-power mode
+  and 430.3 uA in fast mode at 85 C, against 80 and 400 uA (quiescent_temperature at tt, extracted, commit
+  7d82ba6). In fast mode it passes 400 uA between 27 and 55 C (404.5 uA at 55 C).
 - Load edges of 100 ns between 10 uA and 1 mA in low-power mode, and from 10 mA to 0.1 mA in fast mode,
   are not specified. Only the 1 to 9 mA step of fast mode is.
 - The crossings of the ranges (ss hot, ff cold, ff hot at 1.5 V, passives against transistors) are
