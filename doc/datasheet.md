@@ -129,6 +129,73 @@ In dunrail, "extracted" means that dunrail_core ran from its extracted layout an
 
 <!-- end of results -->
 
+## Start-up, supply steps and accuracy with mismatch
+
+These rows are our own. Their figures come from the whole sign-off run of `CI=true bash .ci/run` in a clean
+clone of commit 1f30b54, 2026-12-26, with the core extracted (its spec/values.csv and spec/table.md), over
+the corners tt, ss_cold and ff_hot.
+
+### Start-up peak and supply-dip return
+
+The startup_peak bench starts five regulators in one run, each with a resistive load at the least or the top
+load of the mode: VIN ramps of 100 ns, 10 us and 1 ms with EN tied to VIN, EN rising with VIN up, and a
+10 us ramp followed by a dip to 1.1 V and a return to VIN in 10 us. The figure is VOUT's largest rise above
+1.2 V.
+
+| Row | Mode and loads | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| startup_peak_lp | low-power, 10 uA and 1 mA | at most 60 mV | 26.4 mV | tt, 10 uA | met |
+| startup_peak_fast | fast, 0.1 and 10 mA | at most 60 mV | 20.2 mV | ss_cold, 0.1 mA | met |
+| dip_return_lp | low-power, 10 uA and 1 mA | at most 60 mV | 161.3 mV | tt, 10 uA | missed |
+| dip_return_fast | fast, 0.1 and 10 mA | at most 60 mV | 83.0 mV | tt, 0.1 mA | missed |
+
+Every start stays within 27 mV of 1.2 V. The least load of each mode gives the peak, and at the top load
+VOUT stays below 1.2 V everywhere except in fast mode at tt (4.2 mV). The return from a dip is missed at
+every corner and load, from 62.9 mV (ss_cold, 1 mA) to 161.3 mV in low-power mode and from 31.1 mV
+(ss_cold, 10 mA) to 83.0 mV in fast mode. The bias keeps running through the dip, X sits at its floor next
+to A with M9 in triode, and only the pair's tail current lifts it, so VOUT follows VIN past 1.2 V before X
+has moved. The attempts so far are recorded in the failure note on VOUT overshooting to VIN at every start.
+
+### Supply steps
+
+The linestep bench steps VIN from 1.98 to 1.5 V in 1 us and back, at 1 mA in low-power mode and 10 mA in
+fast mode. The figure is the worst excursion of VOUT from 1.2 V.
+
+| Row | Mode and load | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| line_step_lp | low-power, 1 mA | at most 3 % | 9.57 % | 6.48 % | 16.08 % | missed |
+| line_step_fast | fast, 10 mA | at most 3 % | 2.98 % | 5.64 % | 3.88 % | missed at ss_cold and ff_hot |
+
+ICG follows VIN and reaches M10, the sink at A, before it reaches M11, the source into X, so X moves
+against MP for the length of the lag. The attempts are recorded in the failure note on the supply step in
+low-power mode. The line-step curve under Curves shows the same event at tt in a different sequence.
+
+### Accuracy with mismatch
+
+The same 30 fixed seeds as the mismatch rows, at each corner and input limit, are also held as their mean
+plus three standard deviations. The figure is the deviation of VOUT from 1.2 V over the load range of the
+mode.
+
+| Corner | VIN | Low-power, mean + 3 sigma | Fast, mean + 3 sigma |
+|---|---|---|---|
+| tt | 1.5 V | 1.81 % | 1.43 % |
+| tt | 1.98 V | 1.73 % | 1.31 % |
+| ss_cold | 1.5 V | 2.27 % | 1.95 % |
+| ss_cold | 1.98 V | 1.74 % | 1.43 % |
+| ff_hot | 1.5 V | 4.11 % | 1.93 % |
+| ff_hot | 1.98 V | 3.24 % | 1.76 % |
+
+vout_fast_3sigma is met (1.95 % at ss_cold and 1.5 V). vout_lp_3sigma is missed at ff_hot, at both input
+limits, with 4.11 % at 1.5 V against 3 %. In the same run the worst single seed there, sample 23 at ff_hot
+and 1.5 V, gives 3.48 %, so the specification's own mismatch row vout_lp_mismatch is missed as well, and
+the run ended in SIGNOFF FAIL. The spread has not yet been traced on the drawn core with the start-up
+sense. The earlier analysis of where it comes from is in the failure note on accuracy with three sigma.
+
+### Start-up at skewed corners
+
+Starts at the skewed process corners (sf, fs) and at the crossings of the ranges are run once, outside the
+sign-off, by `make crossings`. Their figures, failures included, are in the Crossings note.
+
 ## Curves
 
 Every curve but the model's comes from the runs that `make plots PLOTS_JOBS=2` made on commit 7d82ba6,
