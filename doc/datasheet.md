@@ -132,7 +132,7 @@ In dunrail, "extracted" means that dunrail_core ran from its extracted layout an
 ## Start-up, supply steps and accuracy with mismatch
 
 These rows are our own. Their figures come from the whole sign-off run of `CI=true bash .ci/run` in a clean
-clone of commit 1f30b54, 2026-12-26, with the core extracted (its spec/values.csv and spec/table.md), over
+clone of commit d237f1a, 2026-12-26, with the core extracted (its spec/values.csv and spec/table.md), over
 the corners tt, ss_cold and ff_hot.
 
 ### Start-up peak and supply-dip return
