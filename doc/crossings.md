@@ -164,3 +164,28 @@ mode after the 100 ns ramp, so that change lengthened the hot start from 17.4 to
 MG3's body put back on VIN (diagnosis only, not kept) the bench gave 19.6 us at ff_hot, but at sf_cold_low
 the fast mode then started in 84.3 us again (79.1 us after the 100 ns ramp), the case that the body on vf
 mended. The hot start therefore needs its own fix, such as the longer power-up signal above.
+
+## The hot start after MFH
+
+MFH, which holds FASTB at VIN in low-power mode (see the note on the fast line's creep), mends the hot start
+traced above. The core start-up bench was run again at the crossings that had missed or come closest, and at
+the locked corner ff_hot, on the schematic, on commit 40ff834:
+
+```
+signoff sim benches/crossings.toml core_startup --corner sf_cold_low,ff_hot_rc_high,fs_hot_high --schematic -j 3
+signoff sim signoff/dunrail.toml core_startup --corner ff_hot --schematic
+```
+
+| Corner | Low-power, 100 ns ramp | Low-power, 100 us ramp | Fast, 100 ns ramp | Fast, 100 us ramp | Figure |
+|---|---|---|---|---|---|
+| ff_hot | 2.35 us | 0 | 2.00 us | 0 | 2.35 us |
+| ff_hot_rc_high | 2.60 us | 0 | 2.10 us | 0 | 2.60 us |
+| fs_hot_high | 2.45 us | 0 | 2.10 us | 0 | 2.45 us |
+| sf_cold_low | 7.33 us | 7.63 us | 5.94 us | 12.16 us | 12.16 us |
+
+With these, every one of the fifteen crossings meets the 20 us row and the 15 us target on its latest run:
+the three above on commit 40ff834, eight on commit bc0d9e6 (sf_cold_high, sf_hot_low, sf_hot_high,
+fs_cold_low, fs_cold_high, fs_hot_low, ff_cold_high, ss_cold_rc_low) and four in the first crossings run
+(ss_hot_low, ss_hot_high, ff_cold_low, ff_hot_low). None was rerun after MXH took the place of the switch in
+RD10's path (see the note on the kick switch), and the older runs are of earlier circuits. The sign-off
+corners with the core extracted are in the README.
