@@ -22,22 +22,26 @@ small changes; a start is a slew of p11, and no RC on icg10 follows a slew.
 
 ## Fix
 
-M10 now turns on only after M11. A sense on p11 compares MSP, a tenth of an M11D unit, with MSN, a share
+X is now held at VIN until M11 runs. A sense on p11 compares MSP, a tenth of an M11D unit, with MSN, a share
 of ICG set at 0.9 of MSP's final current. While M11 is below that share, kick11 is high and:
 - MKS joins MKC, a short device on ICG that sinks several times ICG, to M12, so p11 slews down in about
   1 us instead of several;
-- MKR opens RD10 and MKD holds icg10 at VSS, so M10 sinks nothing from A.
+- MXH holds X at VIN against the current that M10 takes through M9, so MP stays off.
 
-When M11 reaches 90 %, kick11 falls, MKR closes and icg10 charges through RD10 as before. M11 then has
-the last 10 % to go with p11's time constant while M10 rises with RD10's, so the two arrive together.
+When M11 reaches 90 %, kick11 falls and MXH turns fully off. The loop then starts from X at VIN, and the
+pair's tail current brings X down, while M11 has its last 10 % to go with p11's time constant.
+
+The first version held M10 off instead, with a switch in series with RD10 (MKR) and a pull-down on icg10
+(MKD). At ss and -40 C that switch was barely on and left M10's gate floating, which cost most of the supply
+rejection (see the note on the kick switch in RD10's path). MXH was first an lvt device whose leakage into X
+cost low-power accuracy when hot, and is now a pfet_01v8 of W 20 L 0.5.
 
 The sense is armed by the bias's KICK, which is high while the reference starts (at power-up and at each
 enable), so it is armed before ICG flows. Armed only by ICG, it lost the race at ss_cold: sense11 sits at
 VIN before the bias runs, and MSN's fraction of a microamp discharged it only after icg10 had risen, so
-VOUT still reached 1.459 V after a 10 us VIN ramp. In operation MSP exceeds MSN, kick11 is low, and MKR
-adds under a tenth of RD10's resistance. A lag of p11 behind ICG of more than 10 % (far beyond what the
-mode ramp gives) would fire the kick again, which cuts M10 and lets X rise, so VOUT sags rather than
-rises.
+VOUT still reached 1.459 V after a 10 us VIN ramp. In operation MSP exceeds MSN, kick11 is low, and MXH's
+gate rests at VIN. A lag of p11 behind ICG of more than 10 % (far beyond what the mode ramp gives) would
+fire the kick again, which lifts X, so VOUT sags rather than rises.
 
 ## Runs
 
