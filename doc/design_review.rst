@@ -6,8 +6,8 @@ cases through the plan by hand and checked two threshold figures with a DC sweep
 second review read the plan and the specification only and simulated nothing. Each case that held is listed
 below with the fix we took and the row or run that covers it. The results of these two reviews are from the
 whole ``signoff run signoff/dunrail.toml`` made before any block was drawn, and every figure in them is a
-schematic figure. A third review read the design as built and reran its worst cases; its findings and
-their results on the drawn core close this document.
+schematic figure. A third review read the design as built and reran its worst cases, and a fourth read the
+drawn core with its extraction; their findings and results close this document.
 
 First review
 ------------
@@ -214,3 +214,69 @@ the pass device, divider and output capacitor are schematic.
      - ``psrr_least`` (project): 9.7 dB at ss_cold, met; ``psrr_100k``: 29.2 dB at ss_cold, met;
        ``psrr_1m_stretch``: 9.9 dB at ss_cold, 13.6 dB at tt and 16.2 dB at ff_hot, missed
 
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again with its extraction, and its worst cases rerun with the core extracted, at
+the three corners and at skewed corners. DR-19 to DR-21 come from the datasheet's curves and the sign-off
+run's figures. The results are from the whole ``signoff run signoff/dunrail.toml`` and
+``signoff run signoff/dunrail_core.toml`` of ``CI=true bash .ci/run`` in a clean clone on 2026-12-26, on commit
+7603337, with the core extracted (capacitance only) and the pass cell, divider and output capacitor from
+the schematic. The crossings come from single runs recorded in the crossings note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, result
+   * - DR-17
+     - VOUT rose to VIN at every start: 1.80 V for 7.7 us at tt, VIN for 10 us at ss_cold. M10 followed ICG
+       through RD10 within a microsecond, while the p11 line of M11 slewed for several, so M9 pulled X to
+       its floor.
+     - serious
+     - A sense on p11 (MSP against a share of ICG in MSN), armed by the bias's KICK while the reference
+       starts, pulls p11 down and holds X at VIN through MXH until M11 sources 90 % of its current. Nothing
+       sits in M10's gate path. While the bias settles, X is held at VIN and MP is off; when the kick ends,
+       the loop starts from X high and the pair's tail current brings X down.
+     - Project rows at every corner, both modes, least and top load, VIN ramps of 100 ns, 10 us and 1 ms
+       and EN: ``startup_peak_lp`` 26.4 mV (tt, 10 uA) and ``startup_peak_fast`` 22.7 mV (tt, 0.1 mA), met. The return from a supply dip to 1.1 V is not fixed: ``dip_return_lp`` 173 mV and ``dip_return_fast`` 90.8 mV, both at ff_hot at the least load, missed, with three
+       attempts in the note on the start-up overshoot
+   * - DR-18
+     - The fast-mode bias took 99 us to start at sf, -40 C, 1.5 V, and core_startup gave no figure for a
+       late start. bias_startup was 19.69 us at ss_cold.
+     - serious
+     - MG3, the switch of the fast mirrors' gate line, has its body on vf, so it no longer passes the last
+       50 mV in subthreshold. MGU1 and MGU2 hold vf at VIN while the reference starts in low-power mode,
+       and MFH holds FASTB at VIN in low-power mode, because a fast ramp coupled FASTB to mid-rail. The
+       bench runs 200 us past its slow ramp.
+     - ``bias_startup``: 10.47 us at ss_cold, 4.95 us at tt, 3.35 us at ff_hot, met, and under the 15 us target; project row ``bias_startup_temp`` at -40 and 85 C at every corner:
+       10.47 us at worst (ss_cold, -40 C), met; the 15 crossings of ``make crossings``, sf and fs among them, in the crossings note
+   * - DR-19
+     - A 1.98 to 1.5 V step of VIN in 1 us took VOUT to 1.070 V in low-power mode at tt.
+     - moderate
+     - Traced: ICG falls 14 % from 1.98 to 1.5 V and reaches M10 through RD10 before it reaches M11 through
+       M12 and the p11 line, and MP's own output conductance adds about 2 %. Three attempts in the first
+       stage (a capacitor from VIN to A, a larger tail, a tail boosted with the load) were taken back. Not
+       fixed.
+     - Project rows ``line_step_lp`` and ``line_step_fast`` at every corner: 9.5, 6.5 and 10.8 % in low-power mode and 3.0, 5.6 and 3.4 % in fast mode at tt, ss_cold and ff_hot, missed, listed in
+       ``signoff/pending``
+   * - DR-20
+     - The worst of one set of 30 seeds met 3 %, another set did not (3.10 % on the schematic).
+     - moderate
+     - The mean plus three sigma of the same seeds is held as well. The common-gate family makes 79 % of the
+       variance and the input pair 3 %, so the pair was not made larger.
+     - Project rows ``vout_lp_3sigma`` and ``vout_fast_3sigma`` at every corner and input limit: 2.59 % in low-power mode and 2.34 % in fast mode, both at ff_hot and 1.98 V, met, over the 2.5 % target in low-power mode. An earlier run of the whole sign-off, with MXH an lvt device, missed the low-power rows at ff_hot (see the note on the kick switch);
+       they judge the runs of the locked mismatch rows and add none
+   * - DR-21
+     - 46.9 deg in fast mode at 0.1 mA at ff_hot with the core extracted, 44.7 deg with no load.
+     - moderate
+     - A 2 pF MIM capacitor across the divider's top unit removes the pole at FB. The full-load margin, set
+       by the loop through Cc, M9 and MP, does not gain from it, and a larger pair cost 2 to 4 deg, so the
+       room went to the light loads.
+     - ``pm_fast``: 49.6 deg at ss_cold, 10 mA (probe at X); 52.6 deg at ff_hot, 0.1 mA; ``pm_lp``: 50.9 deg at ff_hot, 10 uA; project row ``pm_fast_noload``: 48.4 deg at tt; the 50 deg
+       target is missed and listed in ``signoff/pending``
