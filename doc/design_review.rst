@@ -255,7 +255,7 @@ the schematic. The crossings come from single runs recorded in the crossings not
        and MFH holds FASTB at VIN in low-power mode, because a fast ramp coupled FASTB to mid-rail. The
        bench runs 200 us past its slow ramp.
      - ``bias_startup``: 10.47 us at ss_cold, 4.95 us at tt, 3.35 us at ff_hot, met, and under the 15 us target; project row ``bias_startup_temp`` at -40 and 85 C at every corner:
-       10.47 us at worst (ss_cold, -40 C), met; the 15 crossings of ``make crossings``, sf and fs among them, in the crossings note
+       10.47 us at worst (ss_cold, -40 C), met; the fifteen crossings, sf and fs among them, each on its latest run in the crossings note, within 12.4 us (schematic)
    * - DR-19
      - A 1.98 to 1.5 V step of VIN in 1 us took VOUT to 1.070 V in low-power mode at tt.
      - moderate
