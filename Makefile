@@ -24,16 +24,18 @@ $(BUILD)/dunrail_core.spice: spice/dunrail_core.spice $(BUILD)/dunrail_bias.spic
 	cat $^ > $@
 
 # LAYOUT
-# The core is drawn by its Magic script; the GDS and the generated device cells go to build/layout.
+# Each drawn block has its Magic script, which keeps its generated device cells in build/layout/NAME/
+# and writes build/layout/NAME.gds.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: build/layout/dunrail_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/dunrail_core.gds: layout/dunrail_core.tcl
-	rm -rf build/layout
-	@mkdir -p build
-	$(MAGIC) layout/dunrail_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
-	@grep -q '^dunrail_core:' build/layout.log || { tail -20 build/layout.log; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* $@
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@grep -q '^$*:' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
 # The datasheet's picture of the core, from the GDS

@@ -210,15 +210,6 @@ set rail_width 2.0      ;# every VSS and VIN track, the source straps of the arr
 set spaced_nets {FAST FASTB kick d1 d2 n7 sense11}
 
 # DRAWING
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    paint $layer
-}
-
 # Half the gap on each side of a track or spine
 proc margin {net} {
     global track_gap spaced_nets
@@ -228,64 +219,6 @@ proc margin {net} {
 proc width_of {net} {
     global rail_width wire_width straps
     return [expr {$net in {VSS VIN} || [dict exists $straps $net] ? $rail_width : $wire_width}]
-}
-
-# The metal1 pad of a via is only 0.26 um wide, so that it clears the next wire at the 0.44 um
-# finger pitch of the short devices.
-proc via {type x y} {
-    lassign [dict get {via1 {metal1 metal2 0.26} via2 {metal2 metal3 0.28} via3 {metal3 metal4 0.32}} $type] lower upper size
-    rect $lower [expr {$x - ($lower eq "metal1" ? 0.13 : 0.2)}] [expr {$y - 0.2}] [expr {$x + ($lower eq "metal1" ? 0.13 : 0.2)}] [expr {$y + 0.2}]
-    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    set half [expr {$size / 2.0}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# CELLS
-# A generated cell's shapes are read back from the .mag that Magic writes for it once. Its checkpaint
-# reaches beyond its paint and is left out of its bounds.
-proc shapes_of {cell} {
-    global build
-    if {![file exists $build/$cell.mag]} {
-        set here [pwd]
-        cd $build
-        writeall force $cell
-        cd $here
-    }
-    set file [open $build/$cell.mag]
-    set shapes [dict create]
-    foreach line [split [read $file] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2] && $layer ne "checkpaint"} {
-            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * 0.005}}]
-        }
-    }
-    close $file
-    return $shapes
-}
-
-# Places a generated device with its lower left corner at x y. Returns its right edge, its top and
-# its contacts in place, sorted from left to right.
-proc place {name kind params x y} {
-    box [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$params
-    select cell $name
-    lassign [box values] bx1 by1 bx2 by2
-    set shapes [shapes_of [instance list celldef $name]]
-    select clear
-    set left 1e9; set bottom 1e9
-    dict for {layer list} $shapes {
-        foreach r $list {set left [expr {min($left, [lindex $r 0])}]; set bottom [expr {min($bottom, [lindex $r 1])}]}
-    }
-    set contacts {}
-    foreach layer {viali mimcapcontact via3} {
-        if {![dict exists $shapes $layer]} continue
-        foreach r [dict get $shapes $layer] {
-            lassign $r x1 y1 x2 y2
-            lappend contacts [list $layer [expr {$x1 - $left + $bx1}] [expr {$y1 - $bottom + $by1}] \
-                                          [expr {$x2 - $left + $bx1}] [expr {$y2 - $bottom + $by1}]]
-        }
-    }
-    return [list $bx2 $by2 [lsort -real -index 1 $contacts]]
 }
 
 # Common-centroid order: each half spreads every device evenly, the second half mirrors the first,
@@ -412,7 +345,8 @@ proc terminals {unit contacts} {
 
 # BUILD
 set root [pwd]
-set build [file normalize build/layout]
+source layout/draw.tcl
+set build [file normalize build/layout/dunrail_core]
 file mkdir $build
 drc off
 units microns
@@ -600,6 +534,6 @@ select top cell
 puts "dunrail_core: [box values]"
 cd $build
 save dunrail_core
-gds write dunrail_core
+gds write [file dirname $build]/dunrail_core
 cd $root
 quit -noprompt
