@@ -19,7 +19,7 @@ rmode modesource mode 1k
 * the top load of the mode: 1 mA in low-power mode, 10 mA in fast mode
 iload vout 0 pwl(0 0 15u 0 20u {iout})
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 save v(vout)

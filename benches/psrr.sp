@@ -16,7 +16,7 @@ rmode modesource mode 1k
 * LOAD
 iload vout 0 10m
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 op

@@ -19,7 +19,7 @@ rmode modesource mode 1k
 * low-power mode 0, 10 uA, 0.1 mA, 1 mA; fast mode 1 mA, 10 mA, 0.1 mA, 0; edges of 1 us
 iload vout 0 pwl(0 0 40u 0 41u 10u 60u 10u 61u 0.1m 80u 0.1m 81u 1m 160u 1m 161u 10m 180u 10m 181u 0.1m 200u 0.1m 201u 0)
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 save v(vout)

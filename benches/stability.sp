@@ -24,7 +24,7 @@ iinject_fb 0 fb_forward dc 0 ac 0
 vinject_x x_forward x_return dc 0 ac 0
 iinject_x 0 x_forward dc 0 ac 0
 
-xdut vin 0 vout ref en mode x_return x_forward fb_return fb_forward dunrail_loop
+xdut vin 0 vout ref en mode x_return x_forward fb_return fb_forward dunrail_open
 
 .control
 set wr_singlescale

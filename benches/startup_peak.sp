@@ -27,7 +27,7 @@ ren en_source en 1k
 emode mode_source 0 vin 0 {fast}
 rmode mode_source mode 1k
 rload vout 0 {1.2 / iload}
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 .ends
 
 xshort supply_short supply_short vout_short ref case fast={fast} full={full}

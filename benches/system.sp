@@ -17,7 +17,7 @@ rmode modesource mode 1k
 * Each mode edge is given 400 us, the ready time of fast mode.
 iload vout 0 pwl(0 0 20u 0 20.1u 10u 80u 10u 80.1u 1m 600u 1m 600.1u 10m 640u 10m 640.1u 0.1m)
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 save v(vout)

@@ -1,20 +1,29 @@
 * Dunrail top: core, pass cell, divider and output capacitor
 
 * dunrail_loop brings both sides of X and FB out so that a bench can break the loop there;
-* dunrail closes both by giving each pair of ports one net.
+* dunrail closes both by giving each pair of ports one net. Both hold the four leaves alone, as drawn.
 .subckt dunrail_loop VIN VSS VOUT REF EN MODE XR XF FBR FBF
 xcore VIN VSS REF FBF XR VOUT EN MODE ibleed enb fast fastb dunrail_core
 xpass VIN VSS XF VOUT ibleed enb fast fastb dunrail_pass
 xdivider VOUT FBR VSS dunrail_divider
 xcout VOUT VSS dunrail_cout
-
-* ESTIMATED WIRE LOADS
-* Routes between the drawn core and the schematic cells: estimates from the floorplan, not extracted.
-cwire_x XF VSS 120f
-cwire_fb FBF VSS 30f
-cwire_vout VOUT VSS 400f
 .ends
 
 .subckt dunrail VIN VSS VOUT REF EN MODE
 xloop VIN VSS VOUT REF EN MODE x x fb fb dunrail_loop
+.ends
+
+* ROUTES BETWEEN THE LEAVES
+* The benches run these wrappers. Their capacitors stand for the macro's wiring between the leaves, which
+* the leaves' own extractions do not hold; LVS compares dunrail, never these.
+* Estimates from the floorplan, not extracted.
+.subckt dunrail_open VIN VSS VOUT REF EN MODE XR XF FBR FBF
+xloop VIN VSS VOUT REF EN MODE XR XF FBR FBF dunrail_loop
+croute_x XF VSS 120f
+croute_fb FBF VSS 30f
+croute_vout VOUT VSS 400f
+.ends
+
+.subckt dunrail_routed VIN VSS VOUT REF EN MODE
+xopen VIN VSS VOUT REF EN MODE x x fb fb dunrail_open
 .ends

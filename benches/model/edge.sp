@@ -22,7 +22,7 @@ vgate gate 0 {xhold}
 vx x 0 pwl(0 {xhold} 1u {xhold} 11u 0)
 vout out 0 pwl(0 1.2 10n 1.2 14n 1.6 200n 1.6 300n 1.2)
 vfb fb 0 pwl(0 0.9 400n 0.9 500n 0.6)
-xstage vin 0 out ref en mode x gate fbtap fb dunrail_loop
+xstage vin 0 out ref en mode x gate fbtap fb dunrail_open
 
 .control
 tran 0.1n 20n

@@ -17,7 +17,7 @@ rmode modesource mode 1k
 vx x 0 {xheld}
 vout out 0 1.2
 vfb fb 0 0.9
-xedge vin 0 out ref en mode x vin fbe fb dunrail_loop
+xedge vin 0 out ref en mode x vin fbe fb dunrail_open
 
 .control
 save i(vx)

@@ -16,7 +16,7 @@ vmode modesource 0 pwl(0 0 40u 0 40.001u {vdd})
 rmode modesource mode 1k
 iload vout 0 pwl(0 0 20u 0 25u 1m)
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 save v(vout)

@@ -17,7 +17,7 @@ rmode modesource mode 1k
 vx x 0 {xhold}
 vout out 0 1.2
 vfb fb 0 0.9
-xramp vin 0 out ref en mode x vin fbr fb dunrail_loop
+xramp vin 0 out ref en mode x vin fbr fb dunrail_open
 
 .control
 save i(vsupply)

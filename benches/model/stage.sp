@@ -17,7 +17,7 @@ vx x 0 dc {xhold} ac 0
 vgate gate 0 dc {xhold} ac 0
 vout out 0 dc 1.2 ac 0
 vfb fb 0 0.9
-xstage vin 0 out ref en mode x gate fbtap fb dunrail_loop
+xstage vin 0 out ref en mode x gate fbtap fb dunrail_open
 
 .control
 let w = 2 * pi * 1meg

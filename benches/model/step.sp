@@ -20,7 +20,7 @@ rmode modesource mode 1k
 * LOW from 20 us, HIGH with a 100 ns edge at tstep and back to LOW 10 us later
 iload vout 0 pwl(0 0 15u 0 20u {low} {tstep} {low} {tstep+100n} {high} {tstep+10u} {high} {tstep+10.1u} {low})
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 save v(vout)

@@ -17,7 +17,7 @@ rmode modesource mode 1k
 * LOAD
 iload vout 0 pwl(0 0 15u 0 20u {iout})
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 save v(vout) v(vin)

@@ -18,7 +18,7 @@ rmode modesource mode 1k
 * low-power mode 0.1 to 1 mA, fast mode 1 to 9 mA, with 100 ns edges at 60 us and 70 us
 iload vout 0 pwl(0 0 15u 0 20u {ilow} 60u {ilow} 60.1u {ihigh} 70u {ihigh} 70.1u {ilow})
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 save v(vout)

@@ -19,7 +19,7 @@ rmode modesource mode 1k
 iload sense 0 pwl(0 0 50u 0 250u {imax})
 vsense vout sense 0
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 save v(vout) i(vsense)

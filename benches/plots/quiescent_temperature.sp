@@ -13,7 +13,7 @@ ren ensource en 1k
 vmode modesource 0 pwl(0 0 60u 0 60.001u {vdd})
 rmode modesource mode 1k
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 * The current is taken only where VOUT is within 3 % of 1.2 V, because a bias that never started draws
 * little.

@@ -15,7 +15,7 @@ ren_ramp vin_ramp en_ramp 1k
 emode_ramp mode_ramp_source 0 vin_ramp 0 {fast}
 rmode_ramp mode_ramp_source mode_ramp 1k
 rload_ramp vout_ramp 0 120k
-xramp vin_ramp 0 vout_ramp ref en_ramp mode_ramp dunrail
+xramp vin_ramp 0 vout_ramp ref en_ramp mode_ramp dunrail_routed
 
 venable enable_supply 0 pwl(0 0 5u {vdd})
 renable enable_supply vin_enable 0.5
@@ -24,7 +24,7 @@ ren en_source en_enable 1k
 emode_enable mode_enable_source 0 vin_enable 0 {fast}
 rmode_enable mode_enable_source mode_enable 1k
 rload_enable vout_enable 0 120k
-xenable vin_enable 0 vout_enable ref en_enable mode_enable dunrail
+xenable vin_enable 0 vout_enable ref en_enable mode_enable dunrail_routed
 
 .control
 save v(vin_ramp) v(vout_ramp) v(vout_enable) v(en_enable)

@@ -17,7 +17,7 @@ rmode modesource mode 1k
 * LOAD
 iload vout 0 {iout}
 
-xdut vin 0 vout ref en mode dunrail
+xdut vin 0 vout ref en mode dunrail_routed
 
 .control
 op

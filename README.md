@@ -26,6 +26,7 @@ so Cc never loads X.
 | dunrail_cout | xschem, drawn by hand | VOUT VSS |
 | dunrail_core | SPICE, drawn in Magic | VIN VSS REF FB X VOUT EN MODE IBLEED ENB FAST FASTB |
 | dunrail | SPICE | VIN VSS VOUT REF EN MODE |
+| dunrail_routed | SPICE, for benches | VIN VSS VOUT REF EN MODE |
 
 The first stage and bias differ from the plan in these ways, each with a note in `doc/failures/`:
 - Nothing in the first stage switches. Its mirrors are fixed and MODE scales only the bias currents, so it
@@ -55,8 +56,10 @@ The first stage and bias differ from the plan in these ways, each with a note in
 EN and MODE are decoded by transistors inside the bias, which is drawn with the core. There is no clocked
 logic, so no digital flow is run.
 
-`dunrail_loop` in `spice/dunrail.spice` is the top with both sides of X and FB brought out; `dunrail` closes
-them, and the stability bench breaks them.
+`dunrail_loop` in `spice/dunrail.spice` is the top with both sides of X and FB brought out, and `dunrail`
+closes them. Both hold the four leaves alone, which is what LVS compares with the drawn macro. The benches
+run two wrappers instead: `dunrail_open` adds the capacitance of the routes between the leaves to
+`dunrail_loop`, and `dunrail_routed` closes its loops. The stability bench breaks them.
 
 ## Results
 
