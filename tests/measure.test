@@ -431,10 +431,18 @@ test figures-6 {the command line prints one line a figure} -body {
 # give VOUT, the supply current and the step's time a known shape. A deck that echoes an ngspice Error:
 # line gives no figure, as in the sign-off.
 
+# The control section of a bench, in its deck or in a file that the deck includes from benches/
 proc control_section {bench} {
     set channel [open [file join $::root benches $bench.sp]]
     set text [read $channel]
     close $channel
+    foreach {- name} [regexp -all -inline -line {^\.include\s+(\S+)$} $text] {
+        set path [file join $::root benches $name]
+        if {[file dirname [file normalize $path]] ne [file join $::root benches]} continue
+        set channel [open $path]
+        append text \n [read $channel]
+        close $channel
+    }
     if {![regexp {(?w)^\.control$.*^\.endc$} $text control]} {
         error "benches/$bench.sp has no control section"
     }
@@ -546,6 +554,10 @@ test loadstep-1 {undershoot, settling and overshoot of a regulating run} -body {
 test loadstep-2 {no figure when the loop is stuck before the step, high or low} -body {
     list [loadstep_case 1.55] [loadstep_case 1.0]
 } -result {fails fails}
+
+test loadstep-3 {the macro's deck measures the step as the load step bench does} -body {
+    string equal [control_section macro_loadstep] [control_section loadstep]
+} -result 1
 
 # MODE SWITCH
 # MODE changes at 40 us; VOUT rises 30 mV by 45 us and is back at 60 us.
