@@ -129,6 +129,7 @@ signoff: netlist layout
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "CPU time of each sign-off run:"; grep -h '^signoff run ' build/logs/*.log; \
 	exit $$status
 
 test: tcltest signoff
