@@ -113,12 +113,19 @@ proc read_cells {config} {
 
 # VIEW OF A ROW
 # A run that signoff marks "schematic" (some cell simulated from its schematic) still ran the drawn cells
-# from their extraction, unless it was made with --schematic. The bench model compares the real-number
+# from their extraction, unless it was made with --schematic. The macro dunrail runs as one extraction,
+# and a configuration of several leaves, every one drawn, runs each from its own. The bench model compares the real-number
 # model with the transistors of the same corner, and a bench named model_* runs the model alone.
 
-proc transistor_view {drawn schematic} {
+proc transistor_view {cells drawn schematic} {
     if {$schematic || ![llength $drawn]} {
         return "schematic"
+    }
+    if {$drawn eq "dunrail"} {
+        return "whole macro extracted"
+    }
+    if {[llength $cells] > 1 && [llength $drawn] == [llength $cells]} {
+        return "leaves extracted"
     }
     return "extracted"
 }
@@ -260,7 +267,7 @@ foreach entry $runs {
     set name [file rootname [file tail $config]]
     lassign [read_cells $config] cells drawn
     set undrawn [lmap cell $cells {expr {$cell in $drawn ? [continue] : $cell}}]
-    set transistors [transistor_view $drawn $schematic]
+    set transistors [transistor_view $cells $drawn $schematic]
 
     # signoff writes "layout" only where no cell ran from its schematic
     foreach {row places} $values {
@@ -275,7 +282,7 @@ foreach entry $runs {
         }
     }
 
-    if {$transistors eq "extracted" && [llength $undrawn]} {
+    if {[llength $drawn] && [llength $undrawn] && !$schematic} {
         lappend legend "In $name, \"extracted\" means that [join $drawn {, }] ran from its extracted\
             layout and [join $undrawn {, }] from the schematic."
     }
