@@ -20,6 +20,7 @@ proc fail {message} {
     puts stderr "model bench: $message"
     exit 1
 }
+source [file join $root benches trace.tcl]
 
 # SIMULATION
 # Writes DECK from its template with the includes and fields filled in, runs it, and returns the
@@ -166,42 +167,6 @@ dict for {name value} $ramp {
 set rise_10 [dict get $ramp ramp_rise_10]
 set rise_90 [dict get $ramp ramp_rise_90]
 set span [expr {$rise_90 + ($rise_90 - $rise_10)}]
-
-# Reads the two columns that wrdata writes, time and current
-proc trace {path} {
-    set channel [open $path]
-    set points {}
-    while {[gets $channel line] >= 0} {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
-            || ![string is double -strict [lindex $line 1]]} {
-            fail "$path: unreadable line '$line'"
-        }
-        lappend points {*}$line
-    }
-    close $channel
-    if {[llength $points] < 4} {
-        fail "$path: no trace"
-    }
-    return $points
-}
-
-# Values of a trace at increasing TIMES, by straight lines between its points
-proc resample {points times} {
-    set values {}
-    set k 0
-    set last [expr {[llength $points] / 2 - 1}]
-    foreach time $times {
-        while {$k < $last - 1 && [lindex $points [expr {2 * $k + 2}]] < $time} {
-            incr k
-        }
-        lassign [lrange $points [expr {2 * $k}] [expr {2 * $k + 3}]] t0 v0 t1 v1
-        if {$time < $t0 || $time > $t1} {
-            fail "trace ends before [format %.4g $time] s"
-        }
-        lappend values [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v1}]
-    }
-    return $values
-}
 
 # Fine near the edge, where ICG takes its kick, and coarse along the ramp
 set grid {}

@@ -138,4 +138,36 @@ test model-path-order {path times that do not increase stop the run} -body {
     list $status [string match "*path_time_2 does not increase*" $output]
 } -result {1 1}
 
+# TRACES OF THE MODEL BENCH
+# The bench's own fail stops the run; here it raises an error that the test reads.
+
+proc fail {message} {
+    error $message
+}
+source [file join $root benches trace.tcl]
+
+test trace-1 {two columns become a flat list of time and value} -body {
+    trace [makeFile "0 1e-6\n1e-9 2e-6\n3e-9 -4e-6" trace_good.txt]
+} -result {0 1e-6 1e-9 2e-6 3e-9 -4e-6}
+
+test trace-2 {a garbled line fails} -body {
+    trace [makeFile "0 1e-6\n1e-9 2e-6 5\n3e-9 -4e-6" trace_garbled.txt]
+} -returnCodes error -match glob -result {*trace_garbled.txt: unreadable line '1e-9 2e-6 5'}
+
+test trace-3 {a file with one point is no trace} -body {
+    trace [makeFile "0 1e-6" trace_short.txt]
+} -returnCodes error -match glob -result {*trace_short.txt: no trace}
+
+test resample-1 {straight lines between the points, on both sides of a corner} -body {
+    lmap value [resample {0 0 1e-6 10 3e-6 -10} {0 0.25e-6 1e-6 2e-6 2.5e-6 3e-6}] {format %.3f $value}
+} -result {0.000 2.500 10.000 0.000 -5.000 -10.000}
+
+test resample-2 {a time after the trace's end fails} -body {
+    resample {0 0 1e-6 10} {0.5e-6 2e-6}
+} -returnCodes error -result {the trace does not reach 2e-06 s}
+
+test resample-3 {a time before the trace's start fails} -body {
+    resample {1e-6 0 2e-6 10} {0.5e-6}
+} -returnCodes error -result {the trace does not reach 5e-07 s}
+
 cleanupTests
