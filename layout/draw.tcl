@@ -15,7 +15,7 @@ proc rect {layer x1 y1 x2 y2} {
 # finger pitch of the short devices.
 proc via {type x y} {
     lassign [dict get {via1 {metal1 metal2 0.26 0.2} via2 {metal2 metal3 0.28 0.2} via3 {metal3 metal4 0.32 0.2}
-                       via4 {metal4 metal5 0.8 0.71}} $type] lower upper size pad
+                       via4 {metal4 metal5 1.18 0.71}} $type] lower upper size pad
     set lower_pad [expr {$lower eq "metal1" ? 0.13 : ($type eq "via4" ? 0.6 : 0.2)}]
     rect $lower [expr {$x - $lower_pad}] [expr {$y - ($type eq "via4" ? 0.6 : 0.2)}] [expr {$x + $lower_pad}] [expr {$y + ($type eq "via4" ? 0.6 : 0.2)}]
     rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
