@@ -46,11 +46,12 @@ for {set index 0} {$index < $units} {incr index} {
 }
 
 # VSS
-# One metal3 sheet under the whole array, brought up to a metal4 strap on the left edge
-rect metal3 0 0 $cell_right $cell_top
+# One metal3 sheet under the array, brought up to a metal4 strap on the left edge. The sheet stops at the
+# array, so that the VOUT bar and the ends of the straps below it add no capacitance to VSS.
+rect metal3 0 $array_y $cell_right $cell_top
 set half [expr {$strap_width / 2}]
 rect metal4 0 0 $strap_width $cell_top
-for {set y 1.0} {$y < $cell_top - 0.5} {set y [expr {$y + 1.5}]} {
+for {set y [expr {$array_y + 1.0}]} {$y < $cell_top - 0.5} {set y [expr {$y + 1.5}]} {
     foreach x [list [expr {$half - 0.8}] [expr {$half + 0.8}]] {via via3 $x $y}
 }
 
