@@ -22,8 +22,8 @@ so Cc never loads X.
 | dunrail_bias | xschem, drawn by hand | VIN VSS EN MODE ITAIL ICG IREP IBLEED ENB FAST FASTB KICK |
 | dunrail_ota | xschem, drawn by hand | VIN VSS REF FB X A VOUT ITAIL ICG VCN KICK |
 | dunrail_pass | xschem, drawn by hand | VIN VSS X VOUT IBLEED ENB FAST FASTB |
-| dunrail_divider | xschem, drawn by hand | VOUT FB VSS |
-| dunrail_cout | xschem, drawn by hand | VOUT VSS |
+| dunrail_divider | xschem, drawn in Magic | VOUT FB VSS |
+| dunrail_cout | xschem, drawn in Magic | VOUT VSS |
 | dunrail_core | SPICE, drawn in Magic | VIN VSS REF FB X VOUT EN MODE IBLEED ENB FAST FASTB |
 | dunrail | SPICE | VIN VSS VOUT REF EN MODE |
 
@@ -139,6 +139,44 @@ hold VOUT's peak after VIN ramps of 100 ns to 1 ms and after EN, the dip rows it
 from 1.1 V, and the line-step rows a 1 us step of VIN across the input range. Rows not met, targets missed
 and parts not built yet are listed in `signoff/pending`; the runs at the crossings of the ranges are
 recorded in `doc/crossings.md`.
+
+## Divider and output capacitor
+
+The divider and the output capacitor are drawn in Magic by `layout/dunrail_divider.tcl` and
+`layout/dunrail_cout.tcl`. Each has a configuration of its own, `signoff/dunrail_divider.toml` and
+`signoff/dunrail_cout.toml`, which holds the cell alone to its locked row on its capacitance-only extraction.
+The regulator's benches still run both from their schematics.
+
+Every unit of the divider is two series segments of W 2 L 45.5, and so are the end dummies. The twelve
+segments stand in one row inside a substrate ring, in the order RD1A RD1B R2B R1A R3B R4B R4A R3A R1B R2A RD2A
+RD2B, so the two halves of each unit are mirrored about the middle of the row and all four units share one
+centroid. The schematic shows the same segments, because each segment carries its own contact head in the
+model and a unit of two segments is 1.3 % higher than one of L 91. CFF lies under the row, and FB is taken
+from the right end of its track, over CFF's top plate.
+
+The output capacitor holds C1 to C55 in 7 rows of 8, with the last place of the top row empty. The bottom
+plates are joined by one metal3 sheet and the top plates by a metal4 strap over each column, which meets a
+metal5 bar along the bottom edge. Nothing is drawn below metal3, so the cell can lie over the core's rows.
+
+| Cell | Outline (um) | Port | Layer | Place |
+|---|---|---|---|---|
+| dunrail_divider | x -0.125 to 44.025, y 0 to 94.86 | VSS | metal3 | strap x 0 to 3, full height, labelled at the top edge |
+| | | VOUT | metal3 | strap x 3.6 to 6.6, full height, labelled at the top edge, joined to CFF's bottom plate |
+| | | FB | metal4 | right edge, y 33.7 to 34.7 |
+| dunrail_cout | x 0 to 264.36, y 0 to 222.4 | VSS | metal4 | strap x 0 to 4, full height, labelled at the left edge at y 111.2 |
+| | | VOUT | metal5 | bar y 0 to 5, full width, labelled at the left edge |
+
+In the whole runs `signoff run signoff/dunrail_divider.toml -j 2` and `signoff run signoff/dunrail_cout.toml
+-j 2` on commit 8e94f35 both cells passed DRC, LVS and their rows (extracted):
+- The tap error is at most 0.126 % over 30 seeds at tt (divider_tap) and 0.126 % over 30 seeds at ss_cold
+  and ff_hot (divider_tap_extremes), against 0.5 %. signoff draws a row's mismatch samples at tt alone unless
+  the row names its corners, so our own row repeats the locked one at the two extremes.
+- The output capacitor measures 104.63 pF at tt, against 95 to 105 pF, where its schematic gives 99.99 pF.
+  Of the 4.59 pF of wiring between VOUT and VSS, 4.34 pF is Magic's metal4 to metal3 overlap over each
+  MIM's own plates, 79 fF a unit in Magic's extraction of a lone unit. The capacitor's top plate lies between
+  those layers and shields them, so that part is counted twice, and the cell's real capacitance is near
+  100.2 pF.
+- The planted layout fault, FB taken from the tap between R2 and R3, was caught by LVS.
 
 ## Model
 
