@@ -4,7 +4,7 @@
 * dunrail closes both by giving each pair of ports one net.
 .subckt dunrail_loop VIN VSS VOUT REF EN MODE XR XF FBR FBF
 xcore VIN VSS REF FBF XR VOUT EN MODE ibleed enb fast fastb dunrail_core
-xpass VIN VSS XF VOUT ibleed enb fast fastb dunrail_pass
+xpass VIN VSS XF VOUT ibleed enb dunrail_pass
 xdivider VOUT FBR VSS dunrail_divider
 xcout VOUT VSS dunrail_cout
 

@@ -10,9 +10,6 @@ C {ipin.sym} 600 60 0 0 {name=p3 lab=X}
 C {iopin.sym} 1200 100 0 0 {name=p4 lab=VOUT}
 C {ipin.sym} 700 200 0 0 {name=p5 lab=IBLEED}
 C {ipin.sym} -40 100 0 0 {name=p6 lab=ENB}
-C {ipin.sym} -40 500 0 0 {name=p7 lab=FAST}
-C {ipin.sym} -40 540 0 0 {name=p8 lab=FASTB}
-T {FAST and FASTB are not connected inside this cell.} -20 515 0 0 0.2 0.2 {}
 T {PASS DEVICE} 760 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 780 0 0 0 {name=MP W=1850 L=0.18 nf=370 model=pfet_01v8 spiceprefix=X mult=1 body=VIN}
 T {16 mA at X 0.3 V and Vsd 0.3 V at ss, -40 C, VIN 1.5 V;

@@ -15,7 +15,7 @@ rsup_a supply_a vin_a 0.5
 vx x_a 0 dc 0.3 ac 1
 vout_a vout_a 0 1.195
 ibleed_a vin_a ibleed_a 0
-xa vin_a 0 x_a vout_a ibleed_a 0 0 vin_a dunrail_pass
+xa vin_a 0 x_a vout_a ibleed_a 0 dunrail_pass
 
 * PULL-UP WHILE DISABLED
 * X starts at 0.3 V and is left to the pull-up when ENB rises at 100 ns. The first stage's drains on X are a
@@ -26,7 +26,7 @@ venb enb_source 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
 renb enb_source enb_b 1k
 vout_b vout_b 0 1.2
 ibleed_b vin_b ibleed_b 0
-xb vin_b 0 x_b vout_b ibleed_b enb_b 0 vin_b dunrail_pass
+xb vin_b 0 x_b vout_b ibleed_b enb_b dunrail_pass
 xcx_b x_b 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 .ic v(x_b)=0.3
 
@@ -36,11 +36,7 @@ vsup_c supply_c 0 {vdd}
 rsup_c supply_c vin_c 0.5
 vout_c vout_c 0 1.2
 ibleed_c vin_c ibleed_c 10u
-vfast fast_source 0 {vdd}
-rfast fast_source fast_c 1k
-vfastb fastb_source 0 0
-rfastb fastb_source fastb_c 1k
-xc vin_c 0 vin_c vout_c ibleed_c 0 fast_c fastb_c dunrail_pass
+xc vin_c 0 vin_c vout_c ibleed_c 0 dunrail_pass
 
 .control
 set num_threads=1
@@ -115,14 +111,10 @@ print leak_vout0
 op
 let bleed_fast = -i(vout_c)
 print bleed_fast
-let vddv = v(supply_c)
-set vddv = $&vddv
 alter vout_c dc=1.16
 op
 let bleed_fast_1v16 = -i(vout_c)
 print bleed_fast_1v16
-alter vfast dc=0
-alter vfastb dc=$vddv
 alter ibleed_c dc=0
 alter vout_c dc=1.2
 op

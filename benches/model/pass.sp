@@ -7,7 +7,7 @@ vsupply vin 0 {vdd}
 vx x 0 dc {vdd-0.6} ac 0
 vout vout 0 dc 1.2 ac 0
 ibleed vin ibleed 0
-xpass vin 0 x vout ibleed 0 0 vin dunrail_pass
+xpass vin 0 x vout ibleed 0 dunrail_pass
 
 * DIVIDER
 vdivider divider 0 1.2

@@ -12,7 +12,7 @@ so Cc never loads X.
                   |                              M3 to M8 mirrors        Cc <----------+  (VOUT to A)
                   |                              M9 CG, M10, M11                       |
                   |                                 ^ REF   ^ FB                       +-- dunrail_divider (FB = 3/4 VOUT)
-                  +-- IBLEED, ENB, FAST, FASTB --------------------> dunrail_pass      +-- dunrail_cout (100 pF)
+                  +-- IBLEED, ENB ---------------------------------> dunrail_pass      +-- dunrail_cout (100 pF)
 ```
 
 ## Cells
@@ -21,7 +21,7 @@ so Cc never loads X.
 |---|---|---|
 | dunrail_bias | xschem, drawn by hand | VIN VSS EN MODE ITAIL ICG IREP IBLEED ENB FAST FASTB KICK |
 | dunrail_ota | xschem, drawn by hand | VIN VSS REF FB X A VOUT ITAIL ICG VCN KICK |
-| dunrail_pass | xschem, drawn by hand | VIN VSS X VOUT IBLEED ENB FAST FASTB |
+| dunrail_pass | xschem, drawn by hand | VIN VSS X VOUT IBLEED ENB |
 | dunrail_divider | xschem, drawn by hand | VOUT FB VSS |
 | dunrail_cout | xschem, drawn by hand | VOUT VSS |
 | dunrail_core | SPICE, drawn in Magic | VIN VSS REF FB X VOUT EN MODE IBLEED ENB FAST FASTB |
