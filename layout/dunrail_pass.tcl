@@ -11,9 +11,9 @@ load dunrail_pass
 units microns
 
 # STRAP SIZING
-# Every path from the VIN and VOUT ports to MP's fingers carries at most 1 mA per um of metal width and
-# 0.1 mA per via cut, at 15 mA (the fast range's 10 mA and half again). The widths and cut counts
-# below are checked against that, and the script stops on any that falls short.
+# Every path between the VIN and VOUT ports and MP's fingers is sized for 15 mA, the fast range's 10 mA
+# and half again, at no more than 1 mA per um of metal width and 0.1 mA per via cut. The script stops
+# on any width or cut count below that.
 set current 15.0
 proc width_for {milliamps} {return [expr {$milliamps / 1.0}]}
 proc cuts_for {milliamps} {return [expr {int(ceil($milliamps / 0.1 - 1e-9))}]}
@@ -22,12 +22,11 @@ proc need {what have want} {
     if {$have < $want - 1e-9} {error "$what: $have where $want is needed"}
 }
 
-# Cuts that Magic writes into a contact area: its border, cut and spacing (um)
-set cut_rules {via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2} via4 {0.19 0.8 0.8}}
-proc cut_area {type x1 y1 x2 y2} {
+# Cuts of a contact area as Magic writes them (border, cut, spacing)
+set cut_rules {licon {0 0.17 0.17} mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2}
+               via3 {0.06 0.2 0.2} via4 {0.19 0.8 0.8}}
+proc cuts {type x1 y1 x2 y2} {
     lassign [dict get $::cut_rules $type] border size space
-    set x1 [on_grid $x1]; set y1 [on_grid $y1]; set x2 [on_grid $x2]; set y2 [on_grid $y2]
-    rect $type $x1 $y1 $x2 $y2
     set count 1
     foreach length [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {
         set count [expr {$count * int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-6))}]
@@ -35,20 +34,27 @@ proc cut_area {type x1 y1 x2 y2} {
     return $count
 }
 
-# Via1 on a 0.23 um strip, whose metal1 must reach 0.03 um past the cuts' pad at both ends
+proc cut_area {type x1 y1 x2 y2} {
+    set x1 [on_grid $x1]; set y1 [on_grid $y1]; set x2 [on_grid $x2]; set y2 [on_grid $y2]
+    rect $type $x1 $y1 $x2 $y2
+    return [cuts $type $x1 $y1 $x2 $y2]
+}
+
+# Via1 on a source or drain strip. The strip is narrower than the via's pad, so metal1 is drawn
+# 0.03 um past the pad at both ends.
 proc strip_via {x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
     return [cut_area via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2]
 }
 
-# Via1 with its pads stretched sideways, for a gate contact or a ring next to diffusion
+# Via1 with its pads stretched sideways
 proc flat_via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# A straight wire between two points, ending flush with them
+# Straight wire, flush with its ends
 proc wire {layer x1 y1 x2 y2 {width 0.4}} {
     set half [expr {$width / 2.0}]
     if {$x1 == $x2} {
@@ -58,7 +64,7 @@ proc wire {layer x1 y1 x2 y2 {width 0.4}} {
     }
 }
 
-# A plate on metal3, metal4 and metal5 with via3 and via4 all over it. Returns its via3 and via4 cuts.
+# Plate on metal3 to metal5, returns its via3 and via4 cuts
 proc plate {x1 y1 x2 y2} {
     foreach layer {metal3 metal4 metal5} {rect $layer $x1 $y1 $x2 $y2}
     set via3 [cut_area via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]]
@@ -66,7 +72,7 @@ proc plate {x1 y1 x2 y2} {
     return [list $via3 $via4]
 }
 
-# A tap ring with contacts all round, and metal1 clear of its corners
+# Tap ring, its metal1 clear of the corners
 proc tap_ring {tap contact x1 y1 x2 y2 width} {
     set inset [expr {($width - 0.17) / 2}]
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
@@ -91,8 +97,7 @@ proc label_port {name layer x1 y1 x2 y2} {
 }
 
 # DEVICES
-# Places a kit device with its lower left corner at x y. Returns its box and, in place and from left to
-# right, its source and drain contacts (diff), its gate contacts (gate) and its guard ring's (ring).
+# Kit device at x y, with its box and its diffusion, gate and ring contacts in place, left to right
 proc device {name kind params x y} {
     place $name $kind $params $x $y
     select cell $name
@@ -120,6 +125,21 @@ proc device {name kind params x y} {
     return $result
 }
 
+# Moves a placed device sideways
+proc shift {name parts dx} {
+    set dx [on_grid $dx]
+    select cell $name
+    lassign [box values] x1 y1
+    move to [on_grid [expr {$x1 + $dx}]] $y1
+    select clear
+    dict for {key rects} $parts {
+        if {$key eq "box"} {set rects [list $rects]}
+        set rects [lmap r $rects {lreplace $r 0 2 [expr {[lindex $r 0] + $dx}] [lindex $r 1] [expr {[lindex $r 2] + $dx}]}]
+        dict set parts $key [expr {$key eq "box" ? [lindex $rects 0] : $rects}]
+    }
+    return $parts
+}
+
 proc centre_x {r} {return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]}
 proc centre_y {r} {return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]}
 
@@ -137,7 +157,7 @@ proc ring_metal {parts} {
     }
 }
 
-# The outline of a generated guard ring's metal1, x1 y1 x2 y2
+# Metal1 outline of a generated guard ring
 proc ring_of {parts} {
     set rects [dict get $parts ring]
     set x1 [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]]
@@ -147,7 +167,7 @@ proc ring_of {parts} {
     return [list [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]]
 }
 
-# Metal1 from the first or last source and drain strip sideways into its guard ring
+# First or last strip into its ring
 proc strip_to_ring {parts index} {
     lassign [lindex [dict get $parts diff] $index] x1 y1 x2 y2
     lassign [ring_of $parts] rx1 - rx2
@@ -183,9 +203,9 @@ set channel_x [expr {$cell_width - 1.2}]   ;# IBLEED between MP's n-well and the
 set guard {guard 1}
 
 # MP ROWS
-# Five rows, each of two devices of 37 fingers of 5 um on either side of an n-tap column, because no
-# diffusion may lie more than 15 um from a tap. Strips alternate from VIN at both ends of a row, so the
-# column stands between two VOUT strips.
+# Each row is two devices of 37 fingers either side of an n-tap column, because no diffusion may lie
+# more than 15 um from a tap. Strips alternate from VIN at both ends of a row, so the column stands
+# between two VOUT strips.
 set rows 5
 set half_fingers 37
 set fingers [expr {$rows * 2 * $half_fingers}]
@@ -219,7 +239,7 @@ set column_x [expr {[lindex [dict get $left box] 2] - 0.18 + $tap_gap / 2}]
 set bottom_row [lindex $row_y 0]
 set top_row [lindex $row_y end]
 
-# The n-tap column through all rows, tied to the VIN stripes
+# N-tap column, tied to the VIN stripes
 set column_low [expr {$bottom_row - 2.5}]
 set column_high [expr {$top_row + 2.5}]
 rect nsubdiff [expr {$column_x - 0.25}] $column_low [expr {$column_x + 0.25}] $column_high
@@ -234,8 +254,7 @@ for {set k 0} {$k < $rows} {incr k} {
 }
 
 # GATE BARS AND BUSES
-# Metal1 bars join the gate contacts below, between and above the rows, and meet a bus on either side,
-# so every row is fed from both ends.
+# Bars below, between and above the rows, each meeting both buses
 set bus_left [list [expr {$diff_left - 1.0}] [expr {$diff_left - 0.4}]]
 set bus_right [list [expr {$diff_right + 0.4}] [expr {$diff_right + 1.0}]]
 set bus_x [expr {([lindex $bus_right 0] + [lindex $bus_right 1]) / 2}]
@@ -270,10 +289,12 @@ rect nwell [expr {$ring_x1 - 0.2}] [expr {$ring_y1 - 0.2}] [expr {$ring_x2 + 0.2
 tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
 
 # SOURCE AND DRAIN STRAPS
-# Strips rise to metal2 stripes across each row, VIN on the upper half of rows 1, 3 and 5 and on the
-# lower half of rows 2 and 4, so neighbouring rows share a stripe.
+# VIN takes the upper half of rows 1, 3 and 5 and the lower half of rows 2 and 4, so neighbouring rows
+# share a metal2 stripe.
 set finger_current [expr {$current / $fingers}]
 need "MP strip width" $strip_width [width_for $finger_current]
+need "licon of an MP strip" [cuts licon {*}$contact] [cuts_for $finger_current]
+need "mcon of an MP strip" [cuts mcon {*}$contact] [cuts_for $finger_current]
 for {set k 0} {$k < $rows} {incr k} {
     set centre [lindex $row_y $k]
     foreach strip [lindex $row_strips $k] {
@@ -287,7 +308,7 @@ for {set k 0} {$k < $rows} {incr k} {
     }
 }
 
-# Stripes as net, y1, y2 and the rows they serve
+# Stripes: net, y1, y2, rows served
 set stripes [list [list VOUT [expr {$bottom_row - 2.9}] [expr {$bottom_row - 0.15}] 1]]
 for {set k 0} {$k < $rows - 1} {incr k} {
     lappend stripes [list [expr {$k % 2 ? "VOUT" : "VIN"}] [expr {[lindex $row_y $k] + 0.15}] \
@@ -299,8 +320,8 @@ foreach stripe $stripes {
     rect metal2 $diff_left $y1 $diff_right $y2
 }
 
-# Metal3 fingers over the rows, VIN at both ends and alternating with VOUT. Each finger takes the strips
-# nearest to it, so its share of the current is that of its width and the end fingers are half wide.
+# Metal3 fingers, VIN at both ends and alternating with VOUT. Each finger takes the strips nearest to
+# it, so the end fingers carry half the current of the others and are half as wide.
 set comb_gap 0.4
 set comb_count 9
 set full [expr {floor((($diff_right - $diff_left) - ($comb_count - 1) * $comb_gap) / ($comb_count - 1) / 0.01) * 0.01}]
@@ -338,7 +359,7 @@ foreach finger $comb {
     }
 }
 
-# The outer stripes lie under their own plates and take via2 across the row
+# Outer stripes under their own plates
 set row_current [expr {$current / $rows}]
 need "via2 under the VOUT plate" [cut_area via2 [expr {$diff_left + 0.1}] [expr {$bottom_row - 2.8}] [expr {$diff_right - 0.1}] [expr {$vout_top - 0.1}]] \
     [cuts_for $row_current]
@@ -346,7 +367,7 @@ need "via2 under the VIN plate" [cut_area via2 [expr {$diff_left + 0.1}] [expr {
     [cuts_for $row_current]
 
 # PLATES
-# VIN above MP and VOUT below it, each the full width of the cell, and VSS along the bottom edge
+# VIN above MP, VOUT below it, VSS along the bottom edge
 foreach {net y1 y2} [list VOUT $vout_bottom $vout_top VIN $vin_bottom $vin_top] {
     need "$net plate height" [expr {$y2 - $y1}] [width_for $current]
     lassign [plate 0 $y1 $cell_width $y2] via3 via4
@@ -355,15 +376,15 @@ foreach {net y1 y2} [list VOUT $vout_bottom $vout_top VIN $vin_bottom $vin_top] 
 }
 plate 0 0 $cell_width $vss_top
 
-# MP's ring meets the VIN plate along its top edge, clear of the X wire above the right bus
+# MP's ring to the VIN plate, clear of X above the right bus
 for {set x [expr {$ring_x1 + 1.5}]} {$x < [lindex $bus_right 0] - 1.0} {set x [expr {$x + 2.0}]} {
     via via1 $x [expr {$ring_y2 - $ring_width / 2}]
     via via2 $x [expr {$ring_y2 - $ring_width / 2}]
 }
 
 # BLEED MIRROR
-# MB2 and MB1 stand on the bottom edge. Sources rise to metal2 on the lower half of the fingers and meet
-# the VSS plate, and MB2's drains take the upper half and reach up into the VOUT plate.
+# Sources on the lower half of the fingers to the VSS plate, MB2's drains on the upper half to the VOUT
+# plate
 set mb2 [device MB2 nfet_01v8 [list w 2 l 1 nf 13 topc 0 botc 1 {*}$guard] 1.0 0.8]
 set mb1 [device MB1 nfet_01v8 [list w 2 l 1 nf 1 topc 0 botc 1 {*}$guard] [expr {[lindex [dict get $mb2 box] 2] + 1.0}] 0.8]
 set gate_y [centre_y [lindex [dict get $mb2 gate] 0]]
@@ -391,7 +412,7 @@ set dx2 [expr {[lindex $drains end] + 0.2}]
 rect metal2 $dx1 [expr {$middle + 0.1}] $dx2 [expr {$vout_bottom + 1.0}]
 cut_area via2 [expr {$dx1 + 0.1}] [expr {$vout_bottom + 0.1}] [expr {$dx2 - 0.1}] [expr {$vout_bottom + 0.9}]
 
-# IBLEED: MB1's drain and both gates, out along the right edge to its port beside the second row
+# IBLEED, out along the right edge
 set mb1_drain [centre_x [lindex [dict get $mb1 diff] 1]]
 strip_via $mb1_drain [expr {$low + 0.05}] [expr {$middle - 0.15}]
 rect metal2 [expr {$mb1_drain - 0.2}] [expr {$gate_y - 0.15}] [expr {$mb1_drain + 0.2}] [expr {$middle - 0.1}]
@@ -400,29 +421,21 @@ rect metal2 [expr {[centre_x [lindex [dict get $mb2 gate] end]] - 0.16}] [expr {
 wire metal2 $channel_x [expr {$gate_y - 0.15}] $channel_x [expr {$ibleed_y + 0.3}]
 rect metal2 $channel_x [expr {$ibleed_y - 0.3}] $cell_width [expr {$ibleed_y + 0.3}]
 
-# VSS ties along the bottom edge of the cell's ring
+# VSS ties on the cell's ring
 for {set x 1.5} {$x < $cell_width - 1.0} {set x [expr {$x + 2.0}]} {
     via via1 $x [expr {$ring_width / 2}]
     via via2 $x [expr {$ring_width / 2}]
 }
 
 # ENABLE DELAY
-# MINP1 and MPU stand on the VIN plate's top edge, MINP2 on MINP1, and CEN with MINN above them.
+# MINP1 and MPU on the VIN plate's top edge, MINP2 above MINP1, CEN and MINN above them
 set p_row [expr {$vin_top - 0.7}]
 set minp1 [device MINP1 pfet_01v8_lvt [list w 0.42 l 20 nf 1 topc 1 botc 0 {*}$guard] 0.8 $p_row]
 set minp2 [device MINP2 pfet_01v8_lvt [list w 0.42 l 20 nf 1 topc 0 botc 1 {*}$guard] 0.8 [expr {[lindex [dict get $minp1 box] 3] + 1.0}]]
 set mpu [device MPU pfet_01v8_lvt [list w 1 l 0.5 nf 1 topc 1 botc 0 {*}$guard] [expr {$bus_x - 1.6}] $p_row]
 
-# MPU moves sideways until its drain stands over the right bus, so X drops straight onto it
-set offset [on_grid [expr {$bus_x - [centre_x [lindex [dict get $mpu diff] 1]]}]]
-select cell MPU
-move to [on_grid [expr {[lindex [dict get $mpu box] 0] + $offset}]] [on_grid $p_row]
-select clear
-dict for {key rects} $mpu {
-    if {$key eq "box"} {set rects [list $rects]}
-    set rects [lmap r $rects {list [expr {[lindex $r 0] + $offset}] [lindex $r 1] [expr {[lindex $r 2] + $offset}] [lindex $r 3]}]
-    dict set mpu $key [expr {$key eq "box" ? [lindex $rects 0] : $rects}]
-}
+# MPU's drain over the right bus
+set mpu [shift MPU $mpu [expr {$bus_x - [centre_x [lindex [dict get $mpu diff] 1]]}]]
 set nwell_top [lindex [dict get $minp2 box] 3]
 rect nwell 0.8 $p_row [lindex [dict get $mpu box] 2] $nwell_top
 
@@ -432,7 +445,7 @@ set minn [device MINN nfet_01v8 [list w 0.42 l 0.15 nf 1 topc 1 botc 0 {*}$guard
 set cell_top [expr {[lindex [dict get $cen box] 3] + 0.8}]
 foreach parts [list $minp1 $minp2 $mpu $cen $minn] {ring_metal $parts}
 
-# VIN: sources to their rings, rings to the VIN plate
+# VIN ties
 strip_to_ring $minp1 1
 strip_to_ring $mpu 0
 foreach parts [list $minp1 $mpu] {
@@ -447,7 +460,7 @@ lassign [ring_of $minp1] - - - ry2
 lassign [ring_of $minp2] rx1 ry1
 rect metal1 [expr {$rx1 + 0.8}] [expr {$ry2 - 0.2}] [expr {$rx1 + 2.8}] [expr {$ry1 + 0.2}]
 
-# pullup: MINP1's drain to MINP2's source, on the left
+# pullup
 set x [centre_x [lindex [dict get $minp1 diff] 0]]
 foreach parts [list $minp1 $minp2] {
     set y [centre_y [lindex [dict get $parts diff] 0]]
@@ -455,7 +468,7 @@ foreach parts [list $minp1 $minp2] {
 }
 wire metal2 $x [expr {[centre_y [lindex [dict get $minp1 diff] 0]] - 0.13}] $x [expr {[centre_y [lindex [dict get $minp2 diff] 0]] + 0.13}]
 
-# VSS: CEN's source and drain and MINN's source to their rings, the rings to the cell's ring
+# VSS ties
 strip_to_ring $cen 0
 strip_to_ring $cen 1
 strip_to_ring $minn 0
@@ -465,7 +478,7 @@ rect metal1 [expr {$rx1 + 0.8}] [expr {$ry2 - 0.2}] [expr {$rx2 - 0.8}] [expr {$
 lassign [ring_of $minn] mx1 my1 mx2 my2
 rect metal1 [expr {$rx2 - 0.2}] [expr {($my1 + $my2) / 2 - 0.2}] [expr {$mx1 + 0.2}] [expr {($my1 + $my2) / 2 + 0.2}]
 
-# enable: MINP2's drain, MINN's drain, MPU's gate and CEN's lower gate on one metal2 line
+# enable
 set enable_y [expr {$nwell_top + 0.75}]
 foreach parts [list $minp2 $minn] {
     set strip [lindex [dict get $parts diff] 1]
@@ -483,7 +496,7 @@ flat_via1 $cen_gate [centre_y $pad]
 wire metal2 $cen_gate [expr {[centre_y $pad] + 0.13}] $cen_gate $enable_y
 rect metal2 [expr {$cen_gate - 0.2}] [expr {$enable_y - 0.2}] [expr {$bus_x + 0.2}] [expr {$enable_y + 0.2}]
 
-# ENB: the gates of MINP1, MINP2 and MINN, on metal3 to its port
+# ENB, on metal3
 set enb_x 24.5
 set enb_y [expr {[lindex [dict get $minn box] 3] + 0.5}]
 set pad [lindex [dict get $minp1 gate] 0]
@@ -502,7 +515,7 @@ via via2 [centre_x $pad] $enb_y
 rect metal3 [expr {$enb_x - 0.2}] [expr {$gap_y - 0.2}] [expr {$enb_x + 0.2}] [expr {$enb_y + 0.2}]
 rect metal3 [expr {$enb_x - 0.2}] [expr {$enb_y - 0.2}] $cell_width [expr {$enb_y + 0.2}]
 
-# X: MPU's drain down to the right bus, and out to its port beside the middle row
+# X to the right bus and its port
 set strip [lindex [dict get $mpu diff] 1]
 strip_via $bus_x [expr {[centre_y $strip] - 0.2}] [expr {[centre_y $strip] + 0.2}]
 wire metal2 $bus_x [expr {[centre_y $strip] + 0.2}] $bus_x $bar_top
@@ -511,12 +524,11 @@ rect metal2 [lindex $bus_right 0] [expr {$x_y - 0.3}] $cell_width [expr {$x_y + 
 
 # CELL RING AND PORTS
 tap_ring psubdiff psubdiffcont 0 0 $cell_width $cell_top $ring_width
-foreach {name y} [list X $x_y IBLEED $ibleed_y] {
-    via via2 [expr {$cell_width - 0.5}] $y
+foreach {name y} [list X $x_y IBLEED $ibleed_y ENB $enb_y] {
+    if {$name ne "ENB"} {via via2 [expr {$cell_width - 0.5}] $y}
     rect metal3 [expr {$cell_width - 1.2}] [expr {$y - 0.5}] $cell_width [expr {$y + 0.5}]
     label_port $name metal3 [expr {$cell_width - 1.2}] [expr {$y - 0.5}] $cell_width [expr {$y + 0.5}]
 }
-label_port ENB metal3 [expr {$cell_width - 1.0}] [expr {$enb_y - 0.2}] $cell_width [expr {$enb_y + 0.2}]
 label_port VIN metal5 0 $vin_bottom 2.0 $vin_top
 label_port VOUT metal5 0 $vout_bottom 2.0 $vout_top
 label_port VSS metal5 0 0 2.0 $vss_top
