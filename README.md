@@ -21,7 +21,7 @@ so Cc never loads X.
 |---|---|---|
 | dunrail_bias | xschem, drawn by hand | VIN VSS EN MODE ITAIL ICG IREP IBLEED ENB FAST FASTB KICK |
 | dunrail_ota | xschem, drawn by hand | VIN VSS REF FB X A VOUT ITAIL ICG VCN KICK |
-| dunrail_pass | xschem, drawn by hand | VIN VSS X VOUT IBLEED ENB |
+| dunrail_pass | xschem, drawn in Magic | VIN VSS X VOUT IBLEED ENB |
 | dunrail_divider | xschem, drawn by hand | VOUT FB VSS |
 | dunrail_cout | xschem, drawn by hand | VOUT VSS |
 | dunrail_core | SPICE, drawn in Magic | VIN VSS REF FB X VOUT EN MODE IBLEED ENB FAST FASTB |
@@ -62,7 +62,8 @@ them, and the stability bench breaks them.
 
 The core (bias, first stage and Cc) is drawn in Magic by `layout/dunrail_core.tcl` and passes Magic's and
 KLayout's DRC and netgen's LVS through the sign-off. Every bench of both configurations runs its
-capacitance-only extraction; the pass cell, the divider and the output capacitor stay schematic, with
+capacitance-only extraction. The pass cell is drawn as well and has a configuration of its own (see Pass
+cell below), but in these benches it stays schematic, like the divider and the output capacitor, with
 estimated wire loads on the nets between them and the core. The corners are tt (1.8 V, 27 C), ss_cold
 (1.5 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), and each row adds the input limits and
 temperature ends that it asks for. The mismatch rows take 30 fixed seeds at each corner and input limit.
@@ -140,6 +141,40 @@ from 1.1 V, and the line-step rows a 1 us step of VIN across the input range. Ro
 and parts not built yet are listed in `signoff/pending`; the runs at the crossings of the ranges are
 recorded in `doc/crossings.md`.
 
+## Pass cell
+
+`layout/dunrail_pass.tcl` draws dunrail_pass in 44.4 by 93.1 um, for the column to the left of the core.
+MP has five rows of 74 fingers of 5 um, and each row is two devices of 37 fingers either side of an n-tap
+column, because no diffusion may lie more than 15 um from a tap. An n-tap ring on VIN surrounds MP's
+n-well. Metal1 bars join the gates below, between and above the rows and meet a gate bus on either side, so
+every row is fed from both ends and X runs round a loop. The sources and drains rise to metal2 stripes over
+the rows and to a comb of metal3 fingers, VIN into a plate above MP and VOUT into a plate below it. The enable
+delay (MINP1, MINP2, MPU, CEN and MINN) sits above the VIN plate and the bleed mirror (MB1 and MB2) under the
+VOUT plate, every device in its own guard ring, and a p-tap ring on VSS surrounds the cell.
+
+The straps from VIN and VOUT to the fingers are sized for 15 mA, the fast range's 10 mA and half again. On
+every path the metal carries at most 1 mA per um of width and each via cut at most 0.1 mA. The script checks
+every width and cut count on these paths and stops on any that falls short.
+
+| Port | Layer | Place in the cell (um, origin at its lower left corner) |
+|---|---|---|
+| VIN | metal5, over metal4 and metal3 | plate across the cell, y 47.9 to 63.9 |
+| VOUT | metal5, over metal4 and metal3 | plate across the cell, y 4.6 to 20.6 |
+| VSS | metal5, over metal4 and metal3 | plate across the cell, y 0 to 3.0, and the p-tap ring on metal1 |
+| X | metal3 | right edge, x 43.2 to 44.4, y 33.75 to 34.75 |
+| IBLEED | metal3 | right edge, x 43.2 to 44.4, y 27.15 to 28.15 |
+| ENB | metal3 | right edge, x 43.2 to 44.4, y 72.43 to 73.43 |
+
+The labels of VIN, VOUT and VSS are at the left edge, and each plate reaches both side edges. Between the
+VOUT and VIN plates the cell uses nothing above metal3, so metal4 can reach X and IBLEED from the right. The
+implant layers reach 0.125 um beyond the box that the script prints.
+
+`signoff run signoff/dunrail_pass.toml -j 2` on commit 9e7dedc ends in SIGNOFF PASS: Magic's and KLayout's
+DRC, LVS, the capacitance-only extraction, and the planted fault (MP's n-tap column on the VOUT stripes),
+which LVS catches. With the cell extracted, the locked row pass_dropout gives VOUT 1.3956 V at ss_cold, 10 mA
+and VIN 1.5 V with X held at 0.3 V, against at least 1.164 V. The extraction holds 389 devices: MP's 370
+fingers, MB2's 13 and the other five devices.
+
 ## Model
 
 `model/dunrail.sv` is a real-number model of the regulator for Icarus Verilog (`make model`). Its inputs
@@ -205,7 +240,7 @@ row compares it.
 ```
 make sim     # the system bench at tt: enable, both modes and the load range, figures printed
 make test    # Tcl tests and the whole sign-off, as CI runs it
-make layout  # the core's GDS from layout/dunrail_core.tcl, under build/layout/
+make layout  # the GDS of every drawn block from layout/*.tcl, under build/layout/
 make crossings   # once, outside CI: the shortest bench of each block at the crossings of the ranges
 make plots   # outside CI: the datasheet's curves, from single runs at tt with the core extracted
 ```
@@ -229,7 +264,7 @@ not needed there. The pictures are committed, and the runs stay under `build/sig
 
 | Path | Contents |
 |---|---|
-| `layout/` | the Magic script that draws the core; `make layout` writes its GDS under `build/layout/` |
+| `layout/` | the Magic scripts that draw the core and the pass cell, with their shared primitives in `draw.tcl`; `make layout` writes their GDS under `build/layout/` |
 | `xschem/` | leaf cells, drawn by hand in xschem with the reason for each size beside its device; `make netlist` writes their netlists under `build/netlist/` |
 | `spice/` | the two hand-written levels above the leaves: `dunrail_core` and the top `dunrail` |
 | `benches/` | plain ngspice testbenches, one per bench of the sign-off; `benches/block/` holds block benches, and `benches/plots/` with `benches/plots.toml` the decks of the datasheet's curves |
