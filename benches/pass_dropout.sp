@@ -2,8 +2,8 @@ Dunrail pass cell dropout testbench
 .param vdd=1.5
 
 * SOURCES
-* The first stage holds X at its floor through its own output resistance, and the bias keeps ENB low and
-* feeds the fast-mode bleed current.
+* The first stage holds X at its floor through its own output resistance. The bias keeps ENB low and
+* feeds the bleed current of fast mode, 9.5 uA from MO5.
 vsupply vin 0 {vdd}
 vx xsource 0 0.3
 rx xsource x 10k
@@ -18,6 +18,8 @@ xdut vin 0 x vout ibleed enb dunrail_pass
 
 .control
 tran 10n 10u
+
+* VOUT over the last 2 us, which must hold still
 let vout_v = 0
 let vout_high = 0
 let vout_low = 0

@@ -72,7 +72,7 @@ proc plate {x1 y1 x2 y2} {
     return [list $via3 $via4]
 }
 
-# Tap ring, its metal1 clear of the corners
+# Tap ring with contacts and metal1 all round
 proc tap_ring {tap contact x1 y1 x2 y2 width} {
     set inset [expr {($width - 0.17) / 2}]
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
