@@ -169,7 +169,7 @@ The labels of VIN, VOUT and VSS are at the left edge, and each plate reaches bot
 VOUT and VIN plates the cell uses nothing above metal3, so metal4 can reach X and IBLEED from the right. The
 implant layers reach 0.125 um beyond the box that the script prints.
 
-`signoff run signoff/dunrail_pass.toml -j 2` on commit 9e7dedc ends in SIGNOFF PASS: Magic's and KLayout's
+`signoff run signoff/dunrail_pass.toml -j 2` on commit c45e576 ends in SIGNOFF PASS: Magic's and KLayout's
 DRC, LVS, the capacitance-only extraction, and the planted fault (MP's n-tap column on the VOUT stripes),
 which LVS catches. With the cell extracted, the locked row pass_dropout gives VOUT 1.3956 V at ss_cold, 10 mA
 and VIN 1.5 V with X held at 0.3 V, against at least 1.164 V. The extraction holds 389 devices: MP's 370
