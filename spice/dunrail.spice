@@ -5,7 +5,7 @@
 * Both hold the four leaves alone, as drawn.
 .subckt dunrail_loop VIN VSS VOUT REF EN MODE XR XF FBR FBF IBLEED ENB
 xcore VIN VSS REF FBF XR VOUT EN MODE IBLEED ENB fast fastb dunrail_core
-xpass VIN VSS XF VOUT IBLEED ENB fast fastb dunrail_pass
+xpass VIN VSS XF VOUT IBLEED ENB dunrail_pass
 xdivider VOUT FBR VSS dunrail_divider
 xcout VOUT VSS dunrail_cout
 .ends
