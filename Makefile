@@ -29,7 +29,7 @@ $(BUILD)/dunrail_core.spice: spice/dunrail_core.spice $(BUILD)/dunrail_bias.spic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/dunrail.lef
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$* $@
@@ -38,9 +38,16 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep -q '^$*:' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
-# The datasheet's picture of the core, from the GDS
-layout-plot: build/layout/dunrail_core.gds
-	$(PYTHON_EXE) scripts/layout_plot.py $< doc/plots/layout.png 900
+# The macro places the leaves' GDS and writes its LEF beside its own.
+build/layout/dunrail.gds: build/layout/dunrail_core.gds build/layout/dunrail_pass.gds \
+                          build/layout/dunrail_divider.gds build/layout/dunrail_cout.gds
+build/layout/dunrail.lef: build/layout/dunrail.gds
+	@test -s $@
+
+# The datasheet's pictures of the core and of the macro, from the GDS
+layout-plot: build/layout/dunrail_core.gds build/layout/dunrail.gds
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/dunrail_core.gds doc/plots/layout.png 900
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/dunrail.gds doc/plots/layout_macro.png 700
 
 # SIMULATION
 sim: netlist

@@ -16,6 +16,7 @@ layers = [
     ((70, 20), 0x00acc1, 0),   # metal3
     ((89, 44), 0x8d6e63, 2),   # MIM top plate
     ((71, 20), 0xffa726, 1),   # metal4
+    ((72, 20), 0x6d4c41, 1),   # metal5
 ]
 
 view = lay.LayoutView()
