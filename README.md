@@ -216,6 +216,73 @@ In the whole runs `signoff run signoff/dunrail_divider.toml -j 2` and `signoff r
   100.2 pF.
 - The planted layout fault, FB taken from the tap between R2 and R3, was caught by LVS.
 
+## Macro
+
+`layout/dunrail.tcl` reads the four leaves' GDS and places them as instances in the top cell `dunrail`,
+which spans x -92.4 to 324.3 and y 0 to 415.07, 416.7 by 415.07 um (172,960 um2). The core keeps its own coordinates. The pass cell and the divider
+stand in one column to the left of the core with their right edges at x = -47, so their ports face the
+core's spines across a 4 um gap. The output capacitor lies upside down over the core's rows, right of its
+spines and above the Cc corner. The script stops if the capacitor's outline meets any metal3 or via2 of the
+core.
+
+| Leaf | Placed at (um, macro origin at the core's) | Outline in the macro (um) |
+|---|---|---|
+| dunrail_core | origin at 0, 0 | x -43.1 to 324.3, y 0.3 to 415.07 |
+| dunrail_pass | origin at -91.4, 321.825 | x -91.525 to -46.875, y 321.7 to 415.07 |
+| dunrail_divider | origin at -90.9, 201.35 | x -91.025 to -46.875, y 201.35 to 296.21 |
+| dunrail_cout | origin at 2.5, 336.925, upside down | x 2.5 to 266.86, y 114.525 to 336.925 |
+
+The load current runs from the VIN pin along the pass cell's VIN band, through MP, and out of its VOUT band
+on one metal5 strap, 16 um wide, that runs on along the capacitor's VOUT bar. VSS runs on a metal4 strap
+25 um wide under the pass cell to the capacitor's VSS strap, and a metal4 sheet over the core's VSS spine
+joins both with via3 along their common height. These paths carry 10 mA at no more than 1 mA per um of
+width and have no via. The core's VIN spine takes its own current from the VIN band on metal5. A metal5
+riser brings VOUT down to the core's VOUT stub (Cc) and, on a metal4 hop under the divider, to the
+divider's VOUT strap. The divider's VSS strap rises into the VSS strap.
+
+X, IBLEED and ENB leave the pass cell's right edge on metal3 and cross the core's inner spines on metal4
+to a via3 on their own spine. IBLEED's and ENB's spines are carried on metal3 to the height of their port.
+The divider sits where its FB port meets the core's FB stub, so FB is one straight metal4 wire 34 um long,
+120 um below X. FAST and FASTB of the core stay open at the top.
+
+| Pin | Layer | Side | Place (um) |
+|---|---|---|---|
+| VIN | metal5 | left | x -92.4 to -89.4, y 369.73 to 385.73 |
+| VOUT | metal5 | left | x -92.4 to -89.4, y 326.43 to 342.43 |
+| VSS | metal4 | left | x -92.4 to -90.4, y 299.83 to 321.83 |
+| REF | metal3 | bottom | x -16.6 to -16.2, from y 0 |
+| EN | metal3 | bottom | x -12.6 to -12.2, from y 0 |
+| MODE | metal3 | bottom | x -15.8 to -15.4, from y 0 |
+
+`make layout` writes `build/layout/dunrail.gds` and the abstract `build/layout/dunrail.lef`, and
+`doc/plots/layout_macro.png` is drawn from the GDS by `make layout-plot`.
+
+`signoff/dunrail_macro.toml` compares the flattened macro with `dunrail` of `spice/dunrail.spice` over the
+leaves' netlists, checks its LEF, and runs the load step on the macro's own extraction
+(`benches/macro_loadstep.sp`, which shares its stimulus and measures with the regulator's load step
+through `benches/loadstep.inc`). `signoff run signoff/dunrail_macro.toml -j 2` on commit 9f71d3c ends in
+SIGNOFF PASS: Magic's and KLayout's DRC, LVS, the LEF, the capacitance-only extraction and both locked rows.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| macro_step_undershoot | at most 200 mV | 68.9 mV | 73.6 mV | 76.2 mV |
+| macro_step_settle | at most 1000 ns | 170.7 ns | 251.3 ns | 143.7 ns |
+
+The wrapper `dunrail_open` carries the capacitance of the routes between the leaves, which
+`scripts/route_caps.tcl` takes from the same extraction of the macro less each leaf's own extraction:
+
+| Net | Macro (fF) | Leaves (fF) | Route (fF) |
+|---|---|---|---|
+| X | 638.1 | 571.4 | 66.7 |
+| FB | 129.4 | 118.9 | 10.4 |
+| VOUT | 5616.4 | 5492.9 | 123.5 |
+| IBLEED | 81.7 | 69.9 | 11.8 |
+| ENB | 191.8 | 142.6 | 49.1 |
+
+Note that the capacitor's VSS sheet over the core's rows also loads the core's inner nets, which no
+wrapper can reach. In the same extraction p11 gains 222 fF, icg and icg10 112 fF each, A 101 fF, and d1,
+d2 and n7 about 31 fF each over the core's own extraction. Only the macro's configuration simulates them.
+
 ## Model
 
 `model/dunrail.sv` is a real-number model of the regulator for Icarus Verilog (`make model`). Its inputs
@@ -305,9 +372,9 @@ not needed there. The pictures are committed, and the runs stay under `build/sig
 
 | Path | Contents |
 |---|---|
-| `layout/` | the Magic scripts that draw the core and the pass cell, with their shared primitives in `draw.tcl`; `make layout` writes their GDS under `build/layout/` |
+| `layout/` | the Magic scripts that draw the core, the pass cell, the divider, the output capacitor and the macro, with their shared primitives in `draw.tcl`; `make layout` writes their GDS and the macro's LEF under `build/layout/` |
 | `xschem/` | leaf cells, drawn by hand in xschem with the reason for each size beside its device; `make netlist` writes their netlists under `build/netlist/` |
-| `spice/` | the two hand-written levels above the leaves: `dunrail_core` and the top `dunrail` |
+| `spice/` | the hand-written levels above the leaves: `dunrail_core`, the top `dunrail` and its bench wrappers with the routes' capacitance |
 | `benches/` | plain ngspice testbenches, one per bench of the sign-off; `benches/block/` holds block benches, and `benches/plots/` with `benches/plots.toml` the decks of the datasheet's curves |
 | `scripts/` | the sizing script, the measurement code for what ngspice cannot measure itself (settling into a band and the double-injection loop gain), the results tables of the README and the datasheet, the datasheet's curves and the layout picture |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
