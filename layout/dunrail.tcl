@@ -44,7 +44,6 @@ proc terminal {ports name {part ""}} {
 # The core keeps its own coordinates. Its ports are metal3 spines behind its inner spines, which end at
 # x = -43.1, and over its rows it has metal3 and metal4 only in the Cc corner.
 set core [put dunrail_core 0 0]
-set core_left -43.1
 set core_top 415.07
 set cc_corner {1.2 22.4 40.1 71.1}
 
@@ -64,7 +63,7 @@ set divider [put dunrail_divider [expr {$column_right - $divider_width}] \
 set cout_x 2.5
 set cout_height 222.4
 set cout_top [expr {[terminal $pass VOUT y] + 2.5}]
-set cout [put dunrail_cout $cout_x $cout_top v]
+put dunrail_cout $cout_x $cout_top v
 set cout_bottom [expr {$cout_top - $cout_height}]
 set cout_right [expr {$cout_x + 264.36}]
 

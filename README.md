@@ -260,7 +260,7 @@ The divider sits where its FB port meets the core's FB stub, so FB is one straig
 `signoff/dunrail_macro.toml` compares the flattened macro with `dunrail` of `spice/dunrail.spice` over the
 leaves' netlists, checks its LEF, and runs the load step on the macro's own extraction
 (`benches/macro_loadstep.sp`, which shares its stimulus and measures with the regulator's load step
-through `benches/loadstep.inc`). `signoff run signoff/dunrail_macro.toml -j 2` on commit 9f71d3c ends in
+through `benches/loadstep.inc`). `signoff run signoff/dunrail_macro.toml -j 2` on commit d49911a ends in
 SIGNOFF PASS: Magic's and KLayout's DRC, LVS, the LEF, the capacitance-only extraction and both locked rows.
 
 | Row | Limit | tt | ss_cold | ff_hot |
