@@ -328,6 +328,12 @@ at every load, and reaches regulation 9.7 us after EN.
 The drawn core (bias, first stage and Cc), 367 by 415 um in the GDS that `make layout` wrote on commit
 7d82ba6, drawn by `make layout-plot`.
 
+![Layout of the macro](plots/layout_macro.png)
+
+The whole macro, 416.7 by 415.07 um in the GDS that `make layout` wrote on commit 9f71d3c: the pass cell
+(top) and the divider in the column on the left, the output capacitor over the core's rows, VIN, VOUT and
+VSS pins on the left edge and REF, EN and MODE on the bottom edge. Drawn by `make layout-plot`.
+
 ## Behaviour outside the rows
 
 - A VIN step from 1.98 to 1.5 V in 1 us pulls VOUT down by 112 mV in low-power mode at 1 mA (line_step
