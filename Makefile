@@ -29,7 +29,7 @@ $(BUILD)/dunrail_core.spice: spice/dunrail_core.spice $(BUILD)/dunrail_bias.spic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/merged/dunrail_pass.spice
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$* $@
@@ -37,6 +37,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@grep -q '^$*:' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
+
+# The pass cell as the whole regulator's benches simulate it: Magic's extraction with MP's parallel fingers
+# merged, which signoff matches against the schematic before any bench runs it.
+build/merged/%.spice: build/layout/%.gds scripts/extract_merged.tcl
+	@mkdir -p build/merged
+	CELL=$* OUT=$@ ROOT=$(CURDIR) $(MAGIC) scripts/extract_merged.tcl < /dev/null > build/merged/$*.log 2>&1 || { tail -20 build/merged/$*.log; exit 1; }
+	@grep -q '^$*:' build/merged/$*.log || { tail -20 build/merged/$*.log; exit 1; }
 
 # The datasheet's picture of the core, from the GDS
 layout-plot: build/layout/dunrail_core.gds
