@@ -282,6 +282,9 @@ The wrapper `dunrail_open` carries the capacitance of the routes between the lea
 Note that the capacitor's VSS sheet over the core's rows also loads the core's inner nets, which no
 wrapper can reach. In the same extraction p11 gains 222 fF, icg and icg10 112 fF each, A 101 fF, and d1,
 d2 and n7 about 31 fF each over the core's own extraction. Only the macro's configuration simulates them.
+The load step hardly sees them: `signoff sim signoff/dunrail.toml loadstep --corner tt -j 2` on commit
+7bbae16, with every leaf extracted and the route capacitors, gives 67.6 mV of undershoot and 173.1 ns of
+settling, against 68.9 mV and 170.7 ns on the macro's own extraction.
 
 ## Model
 
