@@ -279,12 +279,15 @@ The wrapper `dunrail_open` carries the capacitance of the routes between the lea
 | IBLEED | 81.7 | 69.9 | 11.8 |
 | ENB | 191.8 | 142.6 | 49.1 |
 
-Note that the capacitor's VSS sheet over the core's rows also loads the core's inner nets, which no
-wrapper can reach. In the same extraction p11 gains 222 fF, icg and icg10 112 fF each, A 101 fF, and d1,
-d2 and n7 about 31 fF each over the core's own extraction. Only the macro's configuration simulates them.
-The load step hardly sees them: `signoff sim signoff/dunrail.toml loadstep --corner tt -j 2` on commit
-7bbae16, with every leaf extracted and the route capacitors, gives 67.6 mV of undershoot and 173.1 ns of
-settling, against 68.9 mV and 170.7 ns on the macro's own extraction.
+The capacitor's VSS sheet over the core's rows also loads the core's inner nets, which the wrappers do not
+reach. In the same extraction p11 gains 222 fF, icg and icg10 112 fF each, A 101 fF, and d1, d2 and n7
+about 31 fF each over the core's own extraction. Only the macro's configuration simulates them, in its load
+step. To see what they cost the loop, we added the 23 inner loads above 10 fF to a copy of `dunrail_open`
+by their hierarchical names in the core's extraction and ran `signoff sim signoff/dunrail.toml stability
+--corner ss_cold` and `--corner tt` on commit 1bcebc1 (every leaf extracted), against the same runs without
+them. The phase margin fell by at most 0.9 deg: 53.50 to 52.84 deg in fast mode at 10 mA at ss_cold, and
+47.66 to 46.93 deg in fast mode with no load at tt, the lowest of all. The copy is not part of the
+sign-off, so the rows of `signoff/dunrail.toml` hold the loop without these loads.
 
 ## Model
 
