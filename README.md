@@ -285,7 +285,7 @@ about 31 fF each over the core's own extraction. Only the macro's configuration 
 step. To see what they cost the loop, we added the 23 inner loads above 10 fF to a copy of `dunrail_open`
 by their hierarchical names in the core's extraction and ran `signoff sim signoff/dunrail.toml stability
 --corner ss_cold` and `--corner tt` on commit 1bcebc1 (every leaf extracted), against the same runs without
-them. The phase margin fell by at most 0.9 deg: 53.50 to 52.84 deg in fast mode at 10 mA at ss_cold, and
+them. The phase margin fell by at most 0.8 deg: 53.11 to 52.84 deg in fast mode at 10 mA at ss_cold, and
 47.66 to 46.93 deg in fast mode with no load at tt, the lowest of all. The copy is not part of the
 sign-off, so the rows of `signoff/dunrail.toml` hold the loop without these loads.
 
