@@ -6,26 +6,37 @@ A low-power mode serves loads up to 1 mA and a fast mode loads up to 10 mA. The 
 indirectly: Cc runs from VOUT to the source A of the common-gate device M9, whose drain is the pass gate X,
 so Cc never loads X.
 
-The core (bias, first stage and Cc) is drawn. Each figure below names its run and one of these views:
-- extracted, where dunrail_core ran from its extracted layout (capacitance only), and dunrail_pass,
-  dunrail_divider and dunrail_cout from the schematic, with estimated wire loads between them
+Every block is drawn, and the whole regulator is one macro. Each figure below names its run and one of
+these views:
+- leaves extracted, where the core, the pass cell, the divider and the output capacitor each ran from their
+  own extracted layout (capacitance only), with the capacitance of the macro's routes between them
+- whole macro extracted, where the macro ran from its own extraction as one cell
+- extracted, where one drawn block ran alone from its extraction; figures of runs made before the leaves
+  were drawn say "core extracted", where only the core was, with estimated wire loads between it and the
+  schematic leaves
 - schematic, where every cell ran from the schematic
 - model, from the real-number SystemVerilog model
-- model against extracted, where the model is compared with the extracted transistors at the same corner
+- model against leaves extracted (or against extracted, in earlier runs), where the model is compared with
+  the transistors at the same corner
 
 The model's figures here are its agreement with the transistors, in the rows judged on the model bench, and
 the curve of the undershoot against the load edge, which only the model draws.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VIN | supply | input, 1.5 to 1.98 V |
-| VSS | supply | ground |
-| VOUT | output | 1.2 V, 100 pF on chip, no external capacitor |
-| REF | input | 0.9 V reference; draws no DC current |
-| EN | input | CMOS level of the VIN domain; low turns the bias off and pulls the pass gate to VIN |
-| MODE | input | CMOS level of the VIN domain; low selects low-power mode, high selects fast mode |
+The macro is 416.7 by 415.075 um (0.173 mm2), a LEF block whose pins all lie on its left and bottom edges.
+
+| Pin | Direction | Side | Layer | Function |
+|---|---|---|---|---|
+| VIN | supply | left | metal5, 16 um | input, 1.5 to 1.98 V |
+| VSS | supply | left | metal4, 22 um | ground |
+| VOUT | output | left | metal5, 16 um | 1.2 V, 100 pF on chip, no external capacitor |
+| REF | input | bottom | metal3 | 0.9 V reference; draws no DC current |
+| EN | input | bottom | metal3 | CMOS level of the VIN domain; low turns the bias off and pulls the pass gate to VIN |
+| MODE | input | bottom | metal3 | CMOS level of the VIN domain; low selects low-power mode, high selects fast mode |
+
+Sides, layers and widths are those of `build/layout/dunrail.lef`, which `make layout` writes from
+`layout/dunrail.tcl` with Magic's `lef write`.
 
 ## Operating conditions
 
@@ -53,7 +64,7 @@ common-gate branch from 30 to 130 uA), and turns on a sink of about 120 uA on VO
 device's least current up in fast mode. A change of MODE while the regulator runs goes through slow, shaped
 edges, so the loop stays settled through it. At 1 mA the supply current has moved 10 % of the way to its
 fast-mode value 84 us after MODE rises and 90 % after 120 us. After MODE falls it is 90 % of the way down
-after 88 us (mode_change plot deck at tt, extracted, commit 7d82ba6).
+after 88 us (mode_change plot deck at tt, core extracted, commit 7d82ba6).
 
 | Fast-mode ready time | After | Condition |
 |---|---|---|
@@ -220,7 +231,7 @@ sweeps of load and temperature, were not run.
 
 ![Load steps in both modes](plots/load_step.png)
 
-From the load_step plot deck at tt, extracted, commit 7d82ba6. The 1 to 9 mA step in fast mode undershoots
+From the load_step plot deck at tt, core extracted, commit 7d82ba6. The 1 to 9 mA step in fast mode undershoots
 by 64.9 mV and overshoots by 78.2 mV when the load falls back. In low-power mode a 0.1 to 1 mA step with the
 same edges undershoots by 94.8 mV and overshoots by 83.3 mV. No row covers the low-power step.
 
@@ -240,7 +251,7 @@ undershoots by 175 mV at tt, 165 mV at ss_cold and 201 mV at ff_hot. The specifi
 
 ![VIN step in both modes](plots/line_step.png)
 
-VIN steps from 1.5 to 1.98 V in 1 us and back 20 us later (line_step plot deck at tt, extracted, commit
+VIN steps from 1.5 to 1.98 V in 1 us and back 20 us later (line_step plot deck at tt, core extracted, commit
 7d82ba6). Measured from the level before each edge, in fast mode at 10 mA VOUT falls by 29.6 mV after the
 rising edge and by 8.7 mV after the falling edge. In low-power mode at 1 mA it rises by 43.1 mV after the
 rising edge and falls by 112.2 mV, to 1.085 V, after the falling edge. The line-step rows, which run their
@@ -253,7 +264,7 @@ own bench at every corner, are given under Supply steps.
 ![Loop gain in fast mode](plots/loop_gain_fast.png)
 
 Loop gain at FB from the double-injection probe of the stability bench, at the loads of the phase-margin
-rows (`signoff sim signoff/dunrail.toml stability --corner tt -j 2`, extracted, commit 7d82ba6). The margin
+rows (`signoff sim signoff/dunrail.toml stability --corner tt -j 2`, core extracted, commit 7d82ba6). The margin
 at FB is 51.6, 70.0 and 82.0 deg at 10 uA, 0.1 mA and 1 mA in low-power mode, and 57.5, 74.0 and 79.8 deg
 at 0.1, 1 and 10 mA in fast mode. The unity-gain frequency is 0.73 to 1.02 MHz in low-power mode and 3.4 to
 4.0 MHz in fast mode. The probe at X, which the rows also take, is not drawn. It gives the lower margin at
@@ -264,7 +275,7 @@ with no load, which is not drawn: 49.9 deg at FB and 48.4 deg at X.
 
 ![Supply rejection in both modes](plots/supply_rejection.png)
 
-From the supply_rejection plot deck at tt, extracted, commit 7d82ba6. In fast mode at 10 mA the rejection
+From the supply_rejection plot deck at tt, core extracted, commit 7d82ba6. In fast mode at 10 mA the rejection
 is 33.6 dB at 100 kHz and 17.8 dB at 1 MHz, with a least value of 12.6 dB between 100 kHz and 10 MHz. In
 low-power mode at 1 mA it is 18.5 dB at 100 kHz and 23.3 dB at 1 MHz, with a least value of 10.7 dB near
 300 kHz. The peak near 800 kHz in low-power mode is narrow and should not be counted on. The rejection rows
@@ -287,7 +298,7 @@ extracted, commit 7d82ba6). VOUT rises by 3.3 mV in fast mode and by 4.3 mV in l
 
 ![MODE rising and falling at 1 mA](plots/mode_change.png)
 
-MODE rises or falls at 1 mA (mode_change plot deck at tt, extracted, commit 7d82ba6). From its level before
+MODE rises or falls at 1 mA (mode_change plot deck at tt, core extracted, commit 7d82ba6). From its level before
 the edge, VOUT moves by at most 8.2 mV down and 18.1 mV up when MODE rises, and 12.7 mV down and 5.5 mV up
 when it falls. The supply current less the load goes from 76.1 to 379.6 uA and back. It is averaged over
 two time steps, because the transient integration rings by about 3 uA from one step to the next.
@@ -296,7 +307,7 @@ two time steps, because the transient integration rings by about 3 uA from one s
 
 ![Start-up from a VIN ramp and from EN](plots/startup.png)
 
-Two regulators loaded by 120 kOhm (startup plot deck at tt, extracted, commit 7d82ba6). VOUT first reaches
+Two regulators loaded by 120 kOhm (startup plot deck at tt, core extracted, commit 7d82ba6). VOUT first reaches
 1.164 V (3 % below 1.2 V) 17.7 us after VIN starts its 10 us ramp in low-power mode and 13.4 us in fast
 mode, and 9.3 us and 5.4 us after EN rises. It rises from below and peaks at 1.220 V in low-power mode and
 1.216 V in fast mode after the VIN ramp, and at 1.221 V and 1.208 V after EN, before it settles at 1.204 V.
@@ -307,7 +318,7 @@ mode, and 9.3 us and 5.4 us after EN rises. It rises from below and peaks at 1.2
 
 The quiescent_temperature plot deck, which reads the supply current with no load in each mode as the
 sign-off's quiescent bench does, at -40, -10, 27, 55 and 85 C (`signoff sim benches/plots.toml
-quiescent_temperature --corner tt --at temp=-40,-10,27,55,85 -j 2`, extracted, commit 7d82ba6). With no load,
+quiescent_temperature --corner tt --at temp=-40,-10,27,55,85 -j 2`, core extracted, commit 7d82ba6). With no load,
 divider included, the regulator draws 67.0 uA at -40 C and 83.7 uA at 85 C in low-power mode, and 318.1 uA
 and 430.3 uA in fast mode. The specification's quiescent rows hold only at 27 C, where the run gives
 76.1 and 379.5 uA.
@@ -317,7 +328,7 @@ and 430.3 uA in fast mode. The specification's quiescent rows hold only at 27 C,
 ![VOUT through the system sequence](plots/system.png)
 
 Enable, low-power mode at 10 uA and 1 mA, fast mode at 1 mA, 10 mA and 0.1 mA, and back to low-power mode
-(`signoff sim signoff/dunrail.toml system --corner tt -j 2`, extracted, commit 7d82ba6). The load edges of
+(`signoff sim signoff/dunrail.toml system --corner tt -j 2`, core extracted, commit 7d82ba6). The load edges of
 100 ns run off the scale. The settled levels and both mode edges show. VOUT settles within 0.37 % of 1.2 V
 at every load, and reaches regulation 9.7 us after EN.
 
@@ -337,9 +348,9 @@ VSS pins on the left edge and REF, EN and MODE on the bottom edge. Drawn by `mak
 ## Behaviour outside the rows
 
 - A VIN step from 1.98 to 1.5 V in 1 us pulls VOUT down by 112 mV in low-power mode at 1 mA (line_step
-  plot deck at tt, extracted, commit 7d82ba6). The line-step rows are missed, see Supply steps.
+  plot deck at tt, core extracted, commit 7d82ba6). The line-step rows are missed, see Supply steps.
 - Hot, the quiescent current is above what the specification allows at 27 C: 83.7 uA in low-power mode
-  and 430.3 uA in fast mode at 85 C, against 80 and 400 uA (quiescent_temperature at tt, extracted, commit
+  and 430.3 uA in fast mode at 85 C, against 80 and 400 uA (quiescent_temperature at tt, core extracted, commit
   7d82ba6). In fast mode it passes 400 uA between 27 and 55 C (404.5 uA at 55 C).
 - Load edges of 100 ns between 10 uA and 1 mA in low-power mode, and from 10 mA to 0.1 mA in fast mode,
   are not specified. Only the 1 to 9 mA step of fast mode is.
