@@ -42,6 +42,10 @@ proc label {folder} {
     set channel [open [need [file join $folder cells.spice]]]
     set cells [read $channel]
     close $channel
+    set drawn [regexp -all -line {^\* dunrail_(core|pass|divider|cout), extracted} $cells]
+    if {$drawn == 4} {
+        return "$corner, leaves extracted"
+    }
     if {[string match "*\n* dunrail_core, extracted*" $cells]} {
         return "$corner, core extracted"
     }
@@ -296,7 +300,7 @@ plot '$table' using 1:2 with linespoints lw 1.5 pt 7 lc 2 title 'low-power mode 
 file delete $table
 
 # UNDERSHOOT AGAINST THE LOAD EDGE, MODEL
-# The model bench's own parameters at each corner, from block simulations with the core extracted, and the
+# The model bench's own parameters at each corner, from block simulations with the leaves extracted, and the
 # model swept over the edge time of the fast-mode step. Each run takes a second or two; the same sweep on
 # the transistors would take about a minute a point. The bench's transistor step at 100 ns is marked.
 set table [file join $out .undershoot_edge.txt]
@@ -337,7 +341,7 @@ foreach corner {tt ss_cold ff_hot} {
 close $channel
 close $mark_channel
 gnuplot undershoot_edge.png "
-set title 'Fast-mode undershoot, 1 to 9 mA, against the edge time (model; transistors at 100 ns, core extracted)'
+set title 'Fast-mode undershoot, 1 to 9 mA, against the edge time (model; transistors at 100 ns, leaves extracted)'
 set xlabel 'edge time (ns)'
 set ylabel 'undershoot (mV)'
 set logscale x

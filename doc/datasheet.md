@@ -220,42 +220,42 @@ sign-off, by `make crossings`. Their figures, failures included, are in the Cros
 
 ## Curves
 
-Every curve but the model's comes from the runs that `make plots PLOTS_JOBS=2` made on commit 7d82ba6,
-single runs at tt (1.8 V, 27 C), extracted. The plot decks in `benches/plots/` run through `signoff sim benches/plots.toml`, which lists the
-cells as the sign-off does, and each runs once with fast=0 (low-power mode) and once with fast=1 (fast
-mode). The loop-gain and system curves come from the sign-off's own decks. The model draws the undershoot
-against the load edge at all three corners. Curves of the transistors at the other corners, and finer
-sweeps of load and temperature, were not run.
+Every curve but the model's comes from the runs that `make plots PLOTS_JOBS=5` made on commit b45daf7,
+single runs at tt (1.8 V, 27 C), leaves extracted. The plot decks in `benches/plots/` run through `signoff
+sim benches/plots.toml`, which lists the cells as the sign-off does, and each runs once with fast=0
+(low-power mode) and once with fast=1 (fast mode). The loop-gain and system curves come from the sign-off's
+own decks. The model draws the undershoot against the load edge at all three corners. Curves of the
+transistors at the other corners, and finer sweeps of load and temperature, were not run.
 
 ### Load step
 
 ![Load steps in both modes](plots/load_step.png)
 
-From the load_step plot deck at tt, core extracted, commit 7d82ba6. The 1 to 9 mA step in fast mode undershoots
-by 64.9 mV and overshoots by 78.2 mV when the load falls back. In low-power mode a 0.1 to 1 mA step with the
-same edges undershoots by 94.8 mV and overshoots by 83.3 mV. No row covers the low-power step.
+From the load_step plot deck at tt, leaves extracted. The 1 to 9 mA step in fast mode undershoots by 67.6 mV
+and overshoots by 81.3 mV when the load falls back. In low-power mode a 0.1 to 1 mA step with the same edges
+undershoots by 99.3 mV and overshoots by 86.3 mV. No row covers the low-power step.
 
 ### Undershoot against the load edge
 
 ![Fast-mode undershoot against the edge time](plots/undershoot_edge.png)
 
 Drawn by the model, because the sweep is seven edge times at three corners. The model takes the
-parameters that the model bench measured at each corner from block simulations with the core extracted
-(`signoff sim benches/plots.toml model --corner tt,ss_cold,ff_hot -j 2`, commit 7d82ba6), and `make plots`
-then runs it on the 1 to 9 mA step with edges from 10 ns to 1 us. The circles are the same bench's
-transistor steps with 100 ns edges (72.7 mV at ff_hot, 69.0 mV at ss_cold). With 10 ns edges the model
-undershoots by 175 mV at tt, 165 mV at ss_cold and 201 mV at ff_hot. The specification gives the step with
+parameters that the model bench measured at each corner from block simulations with the leaves extracted
+(`signoff sim benches/plots.toml model --corner tt,ss_cold,ff_hot -j 5`), and `make plots` then runs it on
+the 1 to 9 mA step with edges from 10 ns to 1 us. The circles are the same bench's transistor steps with
+100 ns edges (67.6 mV at tt, 72.4 mV at ss_cold and 75.1 mV at ff_hot). With 10 ns edges the model
+undershoots by 163 mV at tt, 156 mV at ss_cold and 186 mV at ff_hot. The specification gives the step with
 100 ns edges only.
 
 ### Line step
 
 ![VIN step in both modes](plots/line_step.png)
 
-VIN steps from 1.5 to 1.98 V in 1 us and back 20 us later (line_step plot deck at tt, core extracted, commit
-7d82ba6). Measured from the level before each edge, in fast mode at 10 mA VOUT falls by 29.6 mV after the
-rising edge and by 8.7 mV after the falling edge. In low-power mode at 1 mA it rises by 43.1 mV after the
-rising edge and falls by 112.2 mV, to 1.085 V, after the falling edge. The line-step rows, which run their
-own bench at every corner, are given under Supply steps.
+VIN steps from 1.5 to 1.98 V in 1 us and back 20 us later (line_step plot deck at tt, leaves extracted).
+Measured from the level before each edge, in fast mode at 10 mA VOUT moves by 12.6 mV after the rising edge
+and by 8.7 mV after the falling edge. In low-power mode at 1 mA it rises by 43.6 mV after the rising edge
+and falls by 111.6 mV, to 1.086 V, after the falling edge. The line-step rows, which run their own bench at
+every corner, are given under Supply steps.
 
 ### Loop gain
 
@@ -264,53 +264,52 @@ own bench at every corner, are given under Supply steps.
 ![Loop gain in fast mode](plots/loop_gain_fast.png)
 
 Loop gain at FB from the double-injection probe of the stability bench, at the loads of the phase-margin
-rows (`signoff sim signoff/dunrail.toml stability --corner tt -j 2`, core extracted, commit 7d82ba6). The margin
-at FB is 51.6, 70.0 and 82.0 deg at 10 uA, 0.1 mA and 1 mA in low-power mode, and 57.5, 74.0 and 79.8 deg
-at 0.1, 1 and 10 mA in fast mode. The unity-gain frequency is 0.73 to 1.02 MHz in low-power mode and 3.4 to
-4.0 MHz in fast mode. The probe at X, which the rows also take, is not drawn. It gives the lower margin at
-1 mA in low-power mode (64.0 deg) and at 10 mA in fast mode (54.2 deg). The same run also probes fast mode
-with no load, which is not drawn: 49.9 deg at FB and 48.4 deg at X.
+rows (`signoff sim signoff/dunrail.toml stability --corner tt -j 5`, leaves extracted). The margin at FB is
+50.5, 69.5 and 82.1 deg at 10 uA, 0.1 mA and 1 mA in low-power mode, and 56.9, 74.0 and 80.2 deg at 0.1, 1
+and 10 mA in fast mode. The unity-gain frequency is 0.70 to 0.99 MHz in low-power mode and 3.3 to 3.9 MHz in
+fast mode. The probe at X, which the rows also take, is not drawn. It gives the lower margin at 1 mA in
+low-power mode (67.9 deg), at 10 mA in fast mode (57.9 deg) and at 0.1 mA in fast mode (55.2 deg). The same
+run also probes fast mode with no load, which is not drawn: 49.2 deg at FB and 47.7 deg at X.
 
 ### Supply rejection
 
 ![Supply rejection in both modes](plots/supply_rejection.png)
 
-From the supply_rejection plot deck at tt, core extracted, commit 7d82ba6. In fast mode at 10 mA the rejection
-is 33.6 dB at 100 kHz and 17.8 dB at 1 MHz, with a least value of 12.6 dB between 100 kHz and 10 MHz. In
-low-power mode at 1 mA it is 18.5 dB at 100 kHz and 23.3 dB at 1 MHz, with a least value of 10.7 dB near
-300 kHz. The peak near 800 kHz in low-power mode is narrow and should not be counted on. The rejection rows
+From the supply_rejection plot deck at tt, leaves extracted. In fast mode at 10 mA the rejection is 33.7 dB
+at 100 kHz and 17.6 dB at 1 MHz, with a least value of 12.4 dB between 100 kHz and 10 MHz. In low-power mode
+at 1 mA it is 18.5 dB at 100 kHz and 22.5 dB at 1 MHz, with a least value of 10.7 dB. The rejection rows
 hold fast mode only.
 
 ### Load and line regulation
 
 ![Load regulation in both modes](plots/load_regulation.png)
 
-The load ramps from none to the full load of the mode over 200 us (load_sweep plot deck at tt, extracted,
-commit 7d82ba6). VOUT falls by 8.2 mV from no load to 10 mA in fast mode and by 9.4 mV from no load to
-1 mA in low-power mode.
+The load ramps from none to the full load of the mode over 200 us (load_sweep plot deck at tt, leaves
+extracted). VOUT falls by 8.2 mV from no load to 10 mA in fast mode and by 9.5 mV from no load to 1 mA in
+low-power mode.
 
 ![Line regulation in both modes](plots/line_regulation.png)
 
-VIN ramps from 1.5 to 1.98 V over 200 us at the full load of each mode (line_sweep plot deck at tt,
-extracted, commit 7d82ba6). VOUT rises by 3.3 mV in fast mode and by 4.3 mV in low-power mode.
+VIN ramps from 1.5 to 1.98 V over 200 us at the full load of each mode (line_sweep plot deck at tt, leaves
+extracted). VOUT rises by 3.3 mV in fast mode and by 4.3 mV in low-power mode.
 
 ### Mode change
 
 ![MODE rising and falling at 1 mA](plots/mode_change.png)
 
-MODE rises or falls at 1 mA (mode_change plot deck at tt, core extracted, commit 7d82ba6). From its level before
-the edge, VOUT moves by at most 8.2 mV down and 18.1 mV up when MODE rises, and 12.7 mV down and 5.5 mV up
-when it falls. The supply current less the load goes from 76.1 to 379.6 uA and back. It is averaged over
-two time steps, because the transient integration rings by about 3 uA from one step to the next.
+MODE rises or falls at 1 mA (mode_change plot deck at tt, leaves extracted). From its level before the edge,
+VOUT moves by at most 8.2 mV down and 18.1 mV up when MODE rises, and 12.6 mV down and 5.5 mV up when it
+falls. The supply current less the load goes from 75.9 to 379.4 uA and back. It is averaged over two time
+steps, because the transient integration rings by about 3 uA from one step to the next.
 
 ### Start-up
 
 ![Start-up from a VIN ramp and from EN](plots/startup.png)
 
-Two regulators loaded by 120 kOhm (startup plot deck at tt, core extracted, commit 7d82ba6). VOUT first reaches
-1.164 V (3 % below 1.2 V) 17.7 us after VIN starts its 10 us ramp in low-power mode and 13.4 us in fast
-mode, and 9.3 us and 5.4 us after EN rises. It rises from below and peaks at 1.220 V in low-power mode and
-1.216 V in fast mode after the VIN ramp, and at 1.221 V and 1.208 V after EN, before it settles at 1.204 V.
+Two regulators loaded by 120 kOhm (startup plot deck at tt, leaves extracted). VOUT first reaches 1.164 V
+(3 % below 1.2 V) 17.8 us after VIN starts its 10 us ramp in low-power mode and 13.5 us in fast mode, and
+9.5 us and 5.4 us after EN rises. It rises from below and peaks at 1.221 V in low-power mode and 1.217 V in
+fast mode after the VIN ramp, and at 1.222 V and 1.208 V after EN, before it settles at 1.204 V.
 
 ### Quiescent current
 
@@ -318,19 +317,19 @@ mode, and 9.3 us and 5.4 us after EN rises. It rises from below and peaks at 1.2
 
 The quiescent_temperature plot deck, which reads the supply current with no load in each mode as the
 sign-off's quiescent bench does, at -40, -10, 27, 55 and 85 C (`signoff sim benches/plots.toml
-quiescent_temperature --corner tt --at temp=-40,-10,27,55,85 -j 2`, core extracted, commit 7d82ba6). With no load,
-divider included, the regulator draws 67.0 uA at -40 C and 83.7 uA at 85 C in low-power mode, and 318.1 uA
-and 430.3 uA in fast mode. The specification's quiescent rows hold only at 27 C, where the run gives
-76.1 and 379.5 uA.
+quiescent_temperature --corner tt --at temp=-40,-10,27,55,85 -j 5`, leaves extracted). With no load, divider
+included, the regulator draws 66.7 uA at -40 C and 83.4 uA at 85 C in low-power mode, and 317.9 uA and
+430.0 uA in fast mode. The specification's quiescent rows hold only at 27 C, where the run gives 75.9 and
+379.2 uA.
 
 ### System sequence
 
 ![VOUT through the system sequence](plots/system.png)
 
 Enable, low-power mode at 10 uA and 1 mA, fast mode at 1 mA, 10 mA and 0.1 mA, and back to low-power mode
-(`signoff sim signoff/dunrail.toml system --corner tt -j 2`, core extracted, commit 7d82ba6). The load edges of
-100 ns run off the scale. The settled levels and both mode edges show. VOUT settles within 0.37 % of 1.2 V
-at every load, and reaches regulation 9.7 us after EN.
+(`signoff sim signoff/dunrail.toml system --corner tt -j 5`, leaves extracted). The load edges of 100 ns run
+off the scale. The settled levels and both mode edges show. VOUT settles within 0.39 % of 1.2 V at every
+load, and reaches regulation 9.8 us after EN.
 
 ### Layout
 
@@ -341,17 +340,17 @@ The drawn core (bias, first stage and Cc), 367 by 415 um in the GDS that `make l
 
 ![Layout of the macro](plots/layout_macro.png)
 
-The whole macro, 416.7 by 415.07 um in the GDS that `make layout` wrote on commit 9f71d3c: the pass cell
+The whole macro, 416.7 by 415.075 um in the GDS that `make layout` wrote on commit 9f71d3c: the pass cell
 (top) and the divider in the column on the left, the output capacitor over the core's rows, VIN, VOUT and
 VSS pins on the left edge and REF, EN and MODE on the bottom edge. Drawn by `make layout-plot`.
 
 ## Behaviour outside the rows
 
 - A VIN step from 1.98 to 1.5 V in 1 us pulls VOUT down by 112 mV in low-power mode at 1 mA (line_step
-  plot deck at tt, core extracted, commit 7d82ba6). The line-step rows are missed, see Supply steps.
-- Hot, the quiescent current is above what the specification allows at 27 C: 83.7 uA in low-power mode
-  and 430.3 uA in fast mode at 85 C, against 80 and 400 uA (quiescent_temperature at tt, core extracted, commit
-  7d82ba6). In fast mode it passes 400 uA between 27 and 55 C (404.5 uA at 55 C).
+  plot deck at tt, leaves extracted, commit b45daf7). The line-step rows are missed, see Supply steps.
+- Hot, the quiescent current is above what the specification allows at 27 C: 83.4 uA in low-power mode
+  and 430.0 uA in fast mode at 85 C, against 80 and 400 uA (quiescent_temperature at tt, leaves extracted,
+  commit b45daf7). In fast mode it passes 400 uA between 27 and 55 C (404.2 uA at 55 C).
 - Load edges of 100 ns between 10 uA and 1 mA in low-power mode, and from 10 mA to 0.1 mA in fast mode,
   are not specified. Only the 1 to 9 mA step of fast mode is.
 - The crossings of the ranges (ss hot, ff cold, ff hot at 1.5 V, passives against transistors) are
