@@ -207,7 +207,9 @@ proc read_judged {folder} {
     set number 2
     foreach line [lrange $lines 2 end] {
         incr number
-        set fields [lmap field [split [string range $line 1 end-1] |] {string trim $field}]
+        # A pipe inside a row's about text is escaped as \|
+        set cells [split [string map [list "\\|" \x01] [string range $line 1 end-1]] |]
+        set fields [lmap field $cells {string map [list \x01 |] [string trim $field]}]
         if {[llength $fields] != 8} {
             fail "$path:$number: [llength $fields] fields in '$line'"
         }
