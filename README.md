@@ -364,7 +364,7 @@ between steps of 10 and 50 ps. Once the load has held still for 1 us the model t
 linearly implicit Euler, which follow the outer loop and damp the local one, so the mode change, about
 175 us at tt and 340 us at ss_cold, costs seconds instead of minutes.
 
-The parameters come from block simulations at the corner being signed off, with the core extracted, made
+The parameters come from block simulations at the corner being signed off, with the leaves extracted, made
 by the command bench `model` (`benches/model.tcl`). It simulates MP alone (its table, gm and gds at 1 and
 9 mA, Cgd), the divider, and the regulator cut open at X, VOUT and FB, each held by a source, in both modes:
 the operating point and AC of the first stage at the 1 mA gate voltage, the tail current from the input
@@ -378,23 +378,22 @@ compared with.
 
 | Corner | Fast step, 1 to 9 mA (model, transistors) | Error | Low-power step, 0.1 to 0.9 mA | Error | VOUT at 1.5 V and 10 mA | Error |
 |---|---|---|---|---|---|---|
-| tt | 67.06, 71.47 mV | 6.17 % | 91.52, 91.83 mV | 0.34 % | not compared | |
-| ss_cold | 66.41, 74.87 mV | 11.30 % | 70.88, 73.14 mV | 3.09 % | 1.1911, 1.1909 V | 0.13 mV |
-| ff_hot | 75.22, 77.84 mV | 3.36 % | 110.19, 111.85 mV | 1.49 % | not compared | |
+| tt | 65.86, 67.56 mV | 2.50 % | 89.68, 94.37 mV | 4.98 % | not compared | |
+| ss_cold | 65.77, 72.37 mV | 9.13 % | 70.64, 75.02 mV | 5.84 % | 1.1911, 1.1909 V | 0.12 mV |
+| ff_hot | 73.06, 75.08 mV | 2.69 % | 107.37, 114.92 mV | 6.56 % | not compared | |
 
 | Corner | Mode change at 1 mA, low-power to fast (model, transistors) | Error |
 |---|---|---|
-| tt | 13.05, 12.89 mV | 1.24 % |
-| ss_cold | 6.68, 6.69 mV | 0.15 % |
-| ff_hot | 18.87, 18.42 mV | 2.43 % |
+| tt | 18.59, 18.10 mV | 2.71 % |
+| ss_cold | 10.09, 10.43 mV | 3.29 % |
+| ff_hot | 24.71, 23.98 mV | 3.05 % |
 
-These figures are from `signoff sim signoff/dunrail.toml model --corner tt,ss_cold,ff_hot -j 2` on commit
-fc3a59a, with the core extracted and the pass cell, divider and output capacitor from the schematic. Each
-row holds the model against the transistors of the same run. The dropout is compared at ss_cold alone,
+These figures are from the model bench of the clean-clone CI run of commit a353422 (its command.log at each
+corner), with every leaf extracted. Each row holds the model against the transistors of the same run. The dropout is compared at ss_cold alone,
 where 1.5 V is the corner's own supply. The mode change is the worst excursion of VOUT from its level at
 the edge, as the modeswitch bench measures it, and the transistor run is that bench's circuit stopped once
-the bias ramp has ended. The model's supply current at no load in that run at tt is 76.2 uA in low-power
-mode and 379.5 uA in fast mode. A falling MODE edge still moves M10 and M11 together in the model, and no
+the bias ramp has ended. The model's supply current at no load in that run at tt is 76.1 uA in low-power
+mode and 379.6 uA in fast mode. A falling MODE edge still moves M10 and M11 together in the model, and no
 row compares it.
 
 ## Set-up
