@@ -42,7 +42,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # merged, which signoff matches against the schematic before any bench runs it.
 build/merged/%.spice: build/layout/%.gds scripts/extract_merged.tcl
 	@mkdir -p build/merged
-	CELL=$* OUT=$@ ROOT=$(CURDIR) $(MAGIC) scripts/extract_merged.tcl < /dev/null > build/merged/$*.log 2>&1 || { tail -20 build/merged/$*.log; exit 1; }
+	CELL=$* OUT=$@ $(MAGIC) scripts/extract_merged.tcl < /dev/null > build/merged/$*.log 2>&1 || { tail -20 build/merged/$*.log; exit 1; }
 	@grep -q '^$*:' build/merged/$*.log || { tail -20 build/merged/$*.log; exit 1; }
 
 # The macro places the leaves' GDS and writes its LEF beside its own.

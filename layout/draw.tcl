@@ -46,11 +46,8 @@ proc shapes_of {cell} {
     return $shapes
 }
 
-# Places a generated device with its lower left corner at x y. Returns its right edge, its top and
-# its contacts in place, sorted from left to right.
-proc place {name kind params x y} {
-    box [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$params
+# Box of a placed device and its shapes on LAYERS in the parent's coordinates, as {layer x1 y1 x2 y2}
+proc placed_shapes {name layers} {
     select cell $name
     lassign [box values] bx1 by1 bx2 by2
     set shapes [shapes_of [instance list celldef $name]]
@@ -59,14 +56,43 @@ proc place {name kind params x y} {
     dict for {layer list} $shapes {
         foreach r $list {set left [expr {min($left, [lindex $r 0])}]; set bottom [expr {min($bottom, [lindex $r 1])}]}
     }
-    set contacts {}
-    foreach layer {viali mimcapcontact via3} {
+    set found {}
+    foreach layer $layers {
         if {![dict exists $shapes $layer]} continue
         foreach r [dict get $shapes $layer] {
             lassign $r x1 y1 x2 y2
-            lappend contacts [list $layer [expr {$x1 - $left + $bx1}] [expr {$y1 - $bottom + $by1}] \
-                                          [expr {$x2 - $left + $bx1}] [expr {$y2 - $bottom + $by1}]]
+            lappend found [list $layer [expr {$x1 - $left + $bx1}] [expr {$y1 - $bottom + $by1}] \
+                                       [expr {$x2 - $left + $bx1}] [expr {$y2 - $bottom + $by1}]]
         }
     }
+    return [list [list $bx1 $by1 $bx2 $by2] $found]
+}
+
+# Places a generated device with its lower left corner at x y. Returns its right edge, its top and
+# its contacts in place, sorted from left to right.
+proc place {name kind params x y} {
+    box [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$params
+    lassign [placed_shapes $name {viali mimcapcontact via3}] placed contacts
+    lassign $placed - - bx2 by2
     return [list $bx2 $by2 [lsort -real -index 1 $contacts]]
+}
+
+# GUARD RINGS
+# The four sides of a ring of WIDTH: bottom, top, left, right
+proc ring_sides {x1 y1 x2 y2 width} {
+    list $x1 $y1 $x2 [expr {$y1 + $width}] \
+         $x1 [expr {$y2 - $width}] $x2 $y2 \
+         $x1 $y1 [expr {$x1 + $width}] $y2 \
+         [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# A tap ring with its contacts and local interconnect on every side
+proc tap_ring {tap contact x1 y1 x2 y2 width} {
+    set inset [expr {($width - 0.17) / 2}]
+    foreach {a b c d} [ring_sides $x1 $y1 $x2 $y2 $width] {
+        rect $tap $a $b $c $d
+        rect $contact [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
+        rect locali [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+    }
 }

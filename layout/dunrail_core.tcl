@@ -456,15 +456,8 @@ foreach row $rows units $row_units {
         lassign {nsubdiff nsubdiffcont VIN} tap contact rail
         rect nwell -0.2 [expr {$ring_bottom - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
     }
+    tap_ring $tap $contact 0 $ring_bottom $x2 $y2 $ring_width
     set inset [expr {($ring_width - 0.17) / 2}]
-    foreach {a b c d} [list 0 $ring_bottom $x2 [expr {$ring_bottom + $ring_width}] \
-                            0 [expr {$y2 - $ring_width}] $x2 $y2 \
-                            0 $ring_bottom $ring_width $y2 \
-                            [expr {$x2 - $ring_width}] $ring_bottom $x2 $y2] {
-        rect $tap $a $b $c $d
-        rect $contact [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
-        rect locali [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-    }
     rect viali $inset [expr {$ring_bottom + 1.0}] [expr {$ring_width - $inset}] [expr {$y2 - 1.0}]
     rect metal1 0.07 [expr {$ring_bottom + 0.9}] [expr {$ring_width - 0.07}] [expr {$y2 - 0.9}]
     set middle [expr {($ring_bottom + $y2) / 2}]

@@ -93,15 +93,8 @@ lassign [tracks {VSS mid1 mid2 mid3 mid4} [expr {$ring_top + $channel_clear - $t
 
 # GUARD RING
 # Substrate ring, tied to the VSS strap on the left side
+tap_ring psubdiff psubdiffcont 0 $ring_bottom $ring_right $ring_top $ring_width
 set inset [expr {($ring_width - 0.17) / 2}]
-foreach {a b c d} [list 0 $ring_bottom $ring_right [expr {$ring_bottom + $ring_width}] \
-                        0 [expr {$ring_top - $ring_width}] $ring_right $ring_top \
-                        0 $ring_bottom $ring_width $ring_top \
-                        [expr {$ring_right - $ring_width}] $ring_bottom $ring_right $ring_top] {
-    rect psubdiff $a $b $c $d
-    rect psubdiffcont [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
-    rect locali [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-}
 rect viali $inset [expr {$ring_bottom + 1.0}] [expr {$ring_width - $inset}] [expr {$ring_top - 1.0}]
 rect metal1 0.07 [expr {$ring_bottom + 0.9}] [expr {$ring_width - 0.07}] [expr {$ring_top - 0.9}]
 set middle [expr {($ring_bottom + $ring_top) / 2}]

@@ -73,17 +73,12 @@ proc plate {x1 y1 x2 y2} {
 }
 
 # Tap ring with contacts and metal1 all round
-proc tap_ring {tap contact x1 y1 x2 y2 width} {
-    set inset [expr {($width - 0.17) / 2}]
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-                            $x1 [expr {$y2 - $width}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $width}] $y2 \
-                            [expr {$x2 - $width}] $y1 $x2 $y2] {
-        rect $tap $a $b $c $d
-        rect $contact [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
-        rect locali [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+proc tied_ring {tap contact x1 y1 x2 y2 width} {
+    tap_ring $tap $contact $x1 $y1 $x2 $y2 $width
+    foreach {a b c d} [ring_sides $x1 $y1 $x2 $y2 $width] {
         rect metal1 [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
     }
+    set inset [expr {($width - 0.17) / 2}]
     rect viali [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y1 + $width - $inset}]
     rect viali [expr {$x1 + $inset}] [expr {$y2 - $width + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     rect viali [expr {$x1 + $inset}] [expr {$y1 + $width + 0.2}] [expr {$x1 + $width - $inset}] [expr {$y2 - $width - 0.2}]
@@ -102,25 +97,12 @@ proc device {name kind params x y} {
     place $name $kind $params $x $y
     select cell $name
     move to [on_grid $x] [on_grid $y]
-    lassign [box values] x1 y1 x2 y2
     select clear
-    set shapes [shapes_of [instance list celldef $name]]
-    set left 1e9; set bottom 1e9
-    dict for {layer list} $shapes {
-        foreach r $list {set left [expr {min($left, [lindex $r 0])}]; set bottom [expr {min($bottom, [lindex $r 1])}]}
-    }
-    set result [dict create box [list $x1 $y1 $x2 $y2] diff {} gate {} ring {}]
-    foreach {key layers} {diff {pdiffc ndiffc} gate polycont ring {nsubdiffcont psubdiffcont}} {
-        set found {}
-        foreach layer $layers {
-            if {![dict exists $shapes $layer]} continue
-            foreach r [dict get $shapes $layer] {
-                lassign $r a b c d
-                lappend found [list [expr {$a - $left + $x1}] [expr {$b - $bottom + $y1}] \
-                                    [expr {$c - $left + $x1}] [expr {$d - $bottom + $y1}]]
-            }
-        }
-        dict set result $key [lsort -real -index 0 $found]
+    set layers {diff {pdiffc ndiffc} gate polycont ring {nsubdiffcont psubdiffcont}}
+    lassign [placed_shapes $name [concat {*}[dict values $layers]]] box shapes
+    set result [dict create box $box]
+    dict for {key names} $layers {
+        dict set result $key [lsort -real -index 0 [lmap r $shapes {expr {[lindex $r 0] in $names ? [lrange $r 1 end] : [continue]}}]]
     }
     return $result
 }
@@ -286,7 +268,7 @@ set ring_x2 [expr {$diff_right + 2.0}]
 set ring_y1 [expr {$bottom_row - 4.36}]
 set ring_y2 [expr {$top_row + 4.36}]
 rect nwell [expr {$ring_x1 - 0.2}] [expr {$ring_y1 - 0.2}] [expr {$ring_x2 + 0.2}] [expr {$ring_y2 + 0.2}]
-tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
+tied_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
 
 # SOURCE AND DRAIN STRAPS
 # VIN takes the upper half of rows 1, 3 and 5 and the lower half of rows 2 and 4, so neighbouring rows
@@ -523,7 +505,7 @@ set x_y [lindex $row_y 2]
 rect metal2 [lindex $bus_right 0] [expr {$x_y - 0.3}] $cell_width [expr {$x_y + 0.3}]
 
 # CELL RING AND PORTS
-tap_ring psubdiff psubdiffcont 0 0 $cell_width $cell_top $ring_width
+tied_ring psubdiff psubdiffcont 0 0 $cell_width $cell_top $ring_width
 foreach {name y} [list X $x_y IBLEED $ibleed_y ENB $enb_y] {
     if {$name ne "ENB"} {via via2 [expr {$cell_width - 0.5}] $y}
     rect metal3 [expr {$cell_width - 1.2}] [expr {$y - 0.5}] $cell_width [expr {$y + 0.5}]

@@ -114,8 +114,9 @@ proc read_cells {config} {
 # VIEW OF A ROW
 # A run that signoff marks "schematic" (some cell simulated from its schematic) still ran the drawn cells
 # from their extraction, unless it was made with --schematic. The macro dunrail runs as one extraction,
-# and a configuration of several leaves, every one drawn, runs each from its own. The bench model compares the real-number
-# model with the transistors of the same corner, and a bench named model_* runs the model alone.
+# and a configuration of several leaves, every one drawn, runs each from its own. The bench model compares
+# the real-number model with the transistors of the same corner, and a bench named model_* runs the model
+# alone.
 
 proc transistor_view {cells drawn schematic} {
     if {$schematic || ![llength $drawn]} {
