@@ -280,3 +280,8 @@ the schematic. The crossings come from single runs recorded in the crossings not
        room went to the light loads.
      - ``pm_fast``: 49.6 deg at ss_cold, 10 mA (probe at X); 52.6 deg at ff_hot, 0.1 mA; ``pm_lp``: 50.9 deg at ff_hot, 10 uA; project row ``pm_fast_noload``: 48.4 deg at tt; the 50 deg
        target is missed and listed in ``signoff/pending``
+   * - DR-22
+     - Macro extracted: 21.45 dB at 100 kHz at ss, 1.98 V, -40 C. The capacitor's VSS sheet loaded PMOS gate lines.
+     - moderate
+     - A metal2 shield on VIN over the PMOS rows, and the bias row reordered.
+     - ``macro_psrr_100k``: 22.65 dB, met

@@ -168,9 +168,10 @@ proc row {well args} {
 row n {cap CC} MSE MKIN MF3 MF7 MF8 MF9 MF13 MF22 MF23 MF24 MG3 MK2 MF4 MF14 MF5 MS5 MS6 MS7 MD2 MNENB MNENI MNMB \
       MNMI MKBN MKS MKC {chain RD10 RN RA} MR1 MR2 MG1
 
-# Bias PMOS row, next to the bias NMOS so that the logic's nets stay short, logic first
-row p MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MFH MK1 MGU1 MGU2 MKIP MKBP MXH MF6 MF16 MG4 MG5 MD1 MD3 MPENB MPENI MPMB MPMI MS1 MF1 \
-      MF11 MS2 MS3 MS4 MR3 MR4 MG2
+# Bias PMOS row, next to the bias NMOS so that the logic's nets stay short. The devices with a drain on
+# vp, vb or vf come first, so that those tracks stay short under the output capacitor.
+row p MR3 MR4 MG2 MD3 MD1 MG5 MG4 MGU2 MGU1 MF2 MF12 MF10 MF18 MF19 MF17 MF20 MF21 MFH MK1 MKIP MKBP MXH MF6 \
+      MF16 MPENB MPENI MPMB MPMI MS1 MF1 MF11 MS2 MS3 MS4
 
 # Sink rows: M10 with M10D and M12 in two mirrored rows on one source strap, MSN at the near end on the
 # strap, the VCN, ng and FASTB capacitors. The sense's output sense11 stays short.
@@ -465,6 +466,10 @@ foreach row $rows units $row_units {
     rect metal2 [expr {[dict get $spine_x $rail] - 0.3}] [expr {$middle - 0.5}] [expr {$ring_width / 2 + 0.2}] [expr {$middle + 0.5}]
     via via2 [dict get $spine_x $rail] $middle
     dict lappend spine_ends $rail $middle
+
+    # The output capacitor's VSS sheet lies over the rows in the macro. A PMOS row is shielded from it by
+    # a metal2 plate on VIN, so that its gate lines keep following VIN.
+    if {$well eq "p"} {rect metal2 0 $ring_bottom $x2 $y2}
 
     # The source strap of an array meets its rail once, beside the ring tie of the array's first row.
     foreach {strap strap_rail} $straps {
