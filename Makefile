@@ -131,14 +131,20 @@ tcltest:
 # the benches of the other fill the rest. Each log is printed whole once its run ends.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# Jobs of each run, one where none is given. At signoff's default of one job per core the six runs side by
+# side ran out of 24 GB, because one run of the core's start-up bench holds 1.5 GB. These counts allow at
+# most 13 simulations at once.
+SIGNOFF_JOBS := dunrail:6 dunrail_core:2 dunrail_macro:2
+
 signoff: netlist layout
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || true
 	@mkdir -p build/logs
 	@pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  log=build/logs/$$(basename $$config .toml).log; \
-	  ( TIMEFORMAT="signoff run $$config: %U s user and %S s system CPU, %R s wall"; \
-	    time signoff run $$config ) > $$log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); \
+	  jobs=1; for entry in $(SIGNOFF_JOBS); do [ "$${entry%%:*}" = "$$name" ] && jobs=$${entry#*:}; done; \
+	  ( TIMEFORMAT="signoff run $$config -j $$jobs: %U s user and %S s system CPU, %R s wall"; \
+	    time signoff run $$config -j $$jobs ) > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
