@@ -44,7 +44,9 @@ so the shield may go to VIN.
    extra loads fell to 7 and 6 fF. 22.65 dB at ss_cold, 1.98 V and -40 C, 25.34 dB at 1.5 V, and at least
    26.80 dB at every other corner, input limit and temperature end. Kept.
 
-The figures of both attempts come from the same command on the tree of commit b044643 with the change.
+The figures of both attempts come from the same command on the tree of commit b044643 with the change. The
+row macro_psrr_100k of `signoff/dunrail_macro.toml` gives the same 22.65 dB in the clean-clone CI run of
+commit d33f975.
 
 ## What remains
 
