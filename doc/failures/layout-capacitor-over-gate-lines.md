@@ -27,10 +27,11 @@ at ss_cold and 1.98 V:
 | icg, A, ng, vcn, itail, each alone | 21.45 to 21.47 dB |
 | all 22 nets above 10 fF | 22.80 dB |
 
-The loads that matter are on the gate lines of PMOS devices: p11 of M11, vb and vf of the output mirrors,
-vp of the beta multiplier. These lines are referred to VIN, so a share of them held to VSS moves their
-devices' currents with the ripple, and M11's current reaches X directly. The NMOS lines (ng, icg, vcn) are
-referred to VSS and lose nothing. Moving p11's extra load to VIN instead of taking it out gave 22.12 dB,
+The loads that matter most are on the gate lines of PMOS devices: p11 of M11, vb and vf of the output
+mirrors, vp of the beta multiplier. These lines are referred to VIN, so a share of them held to VSS moves
+their devices' currents with the ripple, and M11's current reaches X directly. Of the NMOS lines, which are
+referred to VSS, ng, icg and vcn lose nothing. icg10, M10's gate behind RD10, is the one that costs
+rejection (0.14 dB); we have not traced why. Moving p11's extra load to VIN instead of taking it out gave 22.12 dB,
 so the shield may go to VIN.
 
 ## Attempts
