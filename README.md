@@ -163,10 +163,12 @@ three leaves. `dunrail` ended in SIGNOFF OPEN and the other five in SIGNOFF PASS
 Against the run of commit a353422, every row that moved by more than 5 % of its value improved, except three.
 The model's error on the mode change rose from 3.3 % (ss_cold) to 4.1 % (tt) and on the low-power step from
 6.6 to 6.9 %, against 20 %. startup_peak_fast rose from 15.3 to 28.5 mV at ss_cold after the 10 us VIN
-ramp, against 60 mV. A run of the same bench
-on the tree of commit ce6824d, whose wrappers still held the route capacitances of the earlier layout (6.5 fF
-more on X and 19 fF less on VOUT), gave 15.9 mV there, so this peak is sensitive to small changes of the
-loads on X and VOUT.
+ramp, against 60 mV. This peak is not repeatable from one build to the next. A second clean-clone CI run,
+of commit b7fbf9a, whose sources differ from d33f975 in one document only, gave 22.5 mV at the same place
+and every other row's figure as above. For this bench its extracted netlists differ from those of an
+earlier build of commit ce6824d only in the order of their elements and in the last digit of one capacitor,
+and two reruns of its own netlist gave the same 22.5 mV, so the peak after this ramp turns on numerical
+detail such as element order.
 
 Rows marked (project) are our own. The probes at X alone (pm_local_*) hold the loop through Cc, M9 and MP
 at full load. The mode-edge rows hold both directions of the mode change to the mode_switch limit, and the

@@ -179,7 +179,9 @@ load of the mode: VIN ramps of 100 ns, 10 us and 1 ms with EN tied to VIN, EN ri
 Every start stays within 29 mV of 1.2 V. The least load of each mode gives the peak, and at the top load
 VOUT stays below 1.2 V everywhere except in fast mode at tt (5.1 mV). The return from a dip is missed at
 every corner and load in low-power mode, from 63.0 mV (ss_cold, 1 mA) to 177.6 mV, and in fast mode at the
-least load, from 53.5 mV (ss_cold, met) to 92.1 mV. The bias keeps running through the dip,
+least load, from 53.5 mV (ss_cold, met) to 92.1 mV. The fast-mode peak after the 10 us ramp at ss_cold is
+not repeatable from one build to the next: a clean-clone run of commit b7fbf9a, with the same circuit,
+gave 22.5 mV there (see the README). The bias keeps running through the dip,
 X sits at its floor next to A with M9 in triode, and only the pair's tail current lifts it, so VOUT follows
 VIN past 1.2 V before X has moved. The three attempts are recorded in the failure note on VOUT overshooting
 to VIN at every start.
